@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand. A second reading of the plan and the specification added the cases R1 to R4. Each
+row gives the failing case, its severity, the fix taken and the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - pd_n at cycle 6 and the first counted cycle at 16 put the wake over 1 us, and the SC CMFB got
+       no clock before counting started.
+     - high
+     - Counting starts 9 cycles after pd_n, and the phases run from pd_n with the integrators in
+       reset, so the CMFB settles during the wake.
+     - conversion (wake_ns, read from pd_n at the bias pin to the first counted phi1)
+   * - D2
+     - A resistor-biased differential detector kept on for several cycles cost 3 to 10 pC a row.
+     - high
+     - Current-starved inverter amplifiers with their own clock-gated source, each side on for
+       at most three cycles a row, both clock edges used.
+     - det_charge (q_pc on an event row and on a repeat row)
+   * - D3
+     - Powering the differencer while the holds float pulled charge from them, so an identical row
+       tripped.
+     - high
+     - Each side is powered in the last cycle of its hold's sampling window, and a powered-down
+       side floats with no clamp.
+     - det_charge (flag_repeat), conversion (every input after an opposite full-scale row)
+   * - D4
+     - After a conversion the holds sit far from the new row, and a transmission gate near vcm is
+       off at ss_cold.
+     - high
+     - Four-cycle sampling windows through bootstrapped NMOS switches, at least 20 uA in the
+       pixel's column source.
+     - hold_settle (settle_err_mv), conversion at ss_cold
+   * - D5
+     - An off transmission gate across a hold leaks 20 to 50 nA at ff_hot.
+     - high
+     - Every switch on a hold is a bootstrapped NMOS with its gate at 0 V when off.
+     - hold_settle (leak_mv), conversion at ff_hot
+   * - D6
+     - The auto-zero switch leaked up to 25 mV a row at ff_hot while the trip search ran just after
+       the auto-zero.
+     - high
+     - A T-switch whose off terminals sit above its gate, and the trip search runs after 15
+       repeat rows.
+     - det_trip (30 samples at every corner)
+   * - D7
+     - The first loop coefficients drove int1 to 0.69 V differential and clipped at 1.08 V.
+     - high
+     - c1 = 0.15, c2 = 0.5, b2 = 0.3 with a plain second-order count: int1 peaks at 0.45 V and
+       int2 at 0.37 V differential over the full scale.
+     - tests/test_loop.py (peak swings, ideal quantization), conversion_corners at ss_cold
+   * - D8
+     - In the integrating phase the loop decks had no DC path, so a dead operating point read as
+       a stable amplifier.
+     - high
+     - Every loop deck has an explicit DC path and prints its tail current and output common mode
+       as guarded rows, and the transient fallback is turned off.
+     - int1_loop, int2_loop and det_amp with their guard rows
+   * - D9
+     - Five conversions in series per corner and many trip bisections put CI over two hours.
+     - high
+     - The conversion bench runs its five inputs side by side, a trip sample is one transient with
+       a bounded scan, and faults aim at short benches.
+     - the CI time recorded in the README
+   * - D10
+     - The count of the second-order cascade spans more than 1024 codes over full scale.
+     - medium
+     - The decimator scales its count by 108/256, subtracts 470 and clamps, so that the ideal loop
+       maps -0.6 V to 0.6 V onto 0 to 1023.
+     - tests/test_loop.py (transfer ends, LSB, sequencer constants), conversion
+   * - D11
+     - Four ordered detector events in cycle 5 cannot come from one clock edge a cycle.
+     - medium
+     - The sequencer steps on the rising edge and strobes on the falling edge.
+     - det_trip, conversion

@@ -1,0 +1,25 @@
+"""Running ngspice and reading what it prints."""
+
+import re
+import subprocess
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+FAILURES = re.compile(r"(?im)^.*(?:error|failed|timestep too small|singular matrix|no convergence).*$")
+
+
+def figures(text):
+    """Every 'name = number' line, the last value of a name standing."""
+    return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
+
+
+def run(deck, folder, minutes=30):
+    """Run one deck in batch mode in folder and return its figures; any ngspice failure raises."""
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              timeout=minutes * 60)
+    text = log.read_text(errors="replace")
+    problems = FAILURES.findall(text)
+    if done.returncode != 0 or problems:
+        raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(problems[:3]) or 'see ' + str(log)}")
+    return figures(text)

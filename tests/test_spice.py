@@ -1,0 +1,56 @@
+import pytest
+
+from measure import spice
+
+
+def test_figures_read_names_and_numbers():
+    text = "\n".join([
+        "settle_ns = 31.5",
+        "pm_deg             =  6.420000e+01",
+        "vout = -1.5e-3 at= 2e-6",
+        "Note: nothing = here",
+        "bad = abc",
+        "settle_ns = 32.0",
+    ])
+    assert spice.figures(text) == {"settle_ns": 32.0, "pm_deg": 64.2, "vout": -1.5e-3}
+
+
+def test_missing_deck_fails(tmp_path):
+    deck = tmp_path / "absent.sp"
+    with pytest.raises(RuntimeError):
+        spice.run(deck, tmp_path)
+
+
+def test_failed_measure_fails(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("\n".join([
+        "divider",
+        "v1 a 0 1",
+        "r1 a b 1k",
+        "r2 b 0 1k",
+        ".control",
+        "op",
+        "print v(b)",
+        "tran 1n 10n",
+        "meas tran never when v(b)=5 rise=1",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    with pytest.raises(RuntimeError, match="never"):
+        spice.run(deck, tmp_path)
+
+
+def test_good_deck_gives_its_figure(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("\n".join([
+        "divider",
+        "v1 a 0 1",
+        "r1 a b 1k",
+        "r2 b 0 3k",
+        ".control",
+        "op",
+        "echo \"half = $&v(b)\"",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    assert spice.run(deck, tmp_path)["half"] == pytest.approx(0.75)
