@@ -15,7 +15,9 @@ OPPOSITE = 0.6
 VCM = 0.55
 PERIOD = 100e-9
 EDGE = 50.5e-9
-FIRST_ROW = 5
+FIRST_ROW = 20
+RAMP = 1e-6
+RELEASE = 1.5e-6
 ROW_CYCLES = 120
 VCOLUMN_BIAS = 1.1
 
@@ -47,8 +49,6 @@ def common(point):
         f".include {ROOT / 'benches' / 'pixel.spice'}",
         f".include {point['dir'] / 'column.spice'}",
         f".param vpix={point['vpix']}",
-        "vdd vdd 0 {vdd}",
-        "vpix vpix 0 {vpix}",
         "vbcol vbcol 0 %g" % VCOLUMN_BIAS,
     ])
 
@@ -61,6 +61,7 @@ def follower_map(point):
     deck.write_text("\n".join([
         "pixel follower transfer",
         common(point),
+        "vpix vpix 0 {vpix}",
         "vrd vrd 0 1.5",
         "vrst rst_px 0 {vpix}",
         "xpix vpix 0 vrd vrd rst_px 0 0 vbcol col pixel",
@@ -125,11 +126,13 @@ def deck_text(point, mapping, rows):
     lines = [
         "column conversion of one input after an opposite full-scale row",
         common(point),
+        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        f"vpix vpix 0 pwl(0 0 {RAMP:g} {{vpix}})",
         * [f"v{name}s {name}s 0 {value}\nr{name} {name}s {name} 100\nc{name} {name} 0 100p"
            for name, value in (("vcm", 0.55), ("vcmi", 0.30), ("vrefp", 0.95), ("vrefn", 0.15), ("vth", 0.63))],
         f"vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)",
         "rclk clks clk 50",
-        f"vrstn rst_n 0 pwl(0 0 200n 0 201n {vdd})",
+        f"vrstn rst_n 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 1e-9:g} {vdd})",
         f"vrow row 0 {pulses(vdd, strobes)}",
         "vforce force 0 0",
         f"vrd vrd 0 {drains}",
@@ -143,7 +146,7 @@ def deck_text(point, mapping, rows):
         ".control",
         "save v(col) v(valid) v(repeat) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)"
         " v(code7) v(code8) v(code9) v(xcol.pd_n) v(xcol.p1) i(vdd)",
-        f"tran 1n {stop:.4e}",
+        f"tran 10n {stop:.4e} uic",
         f"meas tran col_reset find v(col) at={rising(last + 4) - 2e-9:.4e}",
         f"meas tran col_signal find v(col) at={rising(last + 12) - 50e-9 - 2e-9:.4e}",
         f"meas tran t_valid when v(valid)={vdd / 2} rise=1 td={rising(last + 100):.4e}",

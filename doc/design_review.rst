@@ -83,3 +83,36 @@ row gives the failing case, its severity, the fix taken and the run or test that
      - medium
      - The sequencer steps on the rising edge and strobes on the falling edge.
      - det_trip, conversion
+   * - R1
+     - The repeat limit counts rows, so a long pause between row strobes lets the held reference
+       drift past the threshold while no repeat has been counted.
+     - high
+     - The sequencer also counts clock cycles since the last auto-zero and converts the next row
+       once 1800 have passed. A row that follows a stopped clock must be forced, since a stopped
+       counter cannot see the pause.
+     - tb/sequencer_rows_tb.sv, run by tests/test_sequencer.py (a row 1832 cycles after the
+       auto-zero converts, one 1632 cycles after it repeats)
+   * - R2
+     - Every judged code followed a power-down of only 1.5 us, with the CMFB capacitors still
+       charged, so a wake from a long power-down was never judged.
+     - medium
+     - The conversion bench starts from a discharged circuit on a 1 us supply ramp, so its first
+       row wakes from the fully leaked state. That row is at opposite full scale and is not judged
+       yet.
+     - still open, listed in signoff/pending
+   * - R3
+     - The auto-zero after a large change pulls charge from a floating hold, so a code depends on
+       the row before it, and a fit over inputs that always follow an opposite full-scale row
+       hides most of it.
+     - high
+     - shs stays closed until the auto-zero ends, so hs is driven. The kick on hr is measured by
+       det_charge (kick_hr_mv).
+     - kick_hr_mv stays over its bound and inputs after an equal forced row are not judged yet,
+       both listed in signoff/pending
+   * - R4
+     - A dark pixel (hr = hs = 0.85 V) pushes common-mode charge into int1's inputs every cycle
+       when the sampling capacitors return to vcm, and no bench applied that state.
+     - high
+     - In phi2 the two Cs1 bottom plates are joined to each other, so a common-mode input
+       injects no charge.
+     - the conversion at hr = hs = 0.85 V is not built yet, listed in signoff/pending

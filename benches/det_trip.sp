@@ -1,0 +1,126 @@
+detector trip points after 15 repeat rows, binary search in one transient
+
+.param tc=100n trow=12u ttrial=1.5u t0=1u
+.param t1={t0+16*trow}
+.param hr0=0.50 hs0=0.35
+.param d0=20m s0=4m rate={1p*s0/(2*tc)}
+
+* supplies and references
+vdd vdd 0 {vdd}
+vdet vdet 0 {vdd}
+vcm_src vcm_s 0 0.55
+rcm vcm_s vcm 100
+ccm vcm 0 100p
+vth_src vth_s 0 0.63
+rth vth_s vth 100
+cth vth 0 100p
+
+* search registers: each trial row moves its register by s0/2^k, down after a flag and up after none
+vgr gate_r 0 pulse(0 1 {t1+12.5*tc} 10n 10n {2*tc-10n} {2*ttrial} 4)
+vgf gate_f 0 pulse(0 1 {t1+ttrial+12.5*tc} 10n 10n {2*tc-10n} {2*ttrial} 4)
+brise 0 dr i = v(gate_r)*(v(rise) > 0.5 ? -1 : 1)*rate*pow(0.5, floor((time - t1)/(2*ttrial)))
+bfall 0 df i = v(gate_f)*(v(fall) > 0.5 ? -1 : 1)*rate*pow(0.5, floor((time - t1 - ttrial)/(2*ttrial)))
+cdr dr 0 1p
+cdf df 0 1p
+rdr dr 0 1e15
+rdf df 0 1e15
+
+* trial selectors, one high on rise rows and one on fall rows
+vsel sel 0 pulse(0 1 {t1} 1n 1n {ttrial-1n} {2*ttrial} 4)
+vsel2 sel2 0 pulse(0 1 {t1+ttrial} 1n 1n {ttrial-1n} {2*ttrial} 4)
+
+* pixel levels through 1 kOhm
+vhr_src hr_s 0 {hr0}
+bhs hs_s 0 v = hs0 - v(sel)*(d0 + v(dr)) + v(sel2)*(d0 + v(df))
+rhr hr_s hr_c 1k
+rhs hs_s hs_c 1k
+
+* hold stand-ins, 4 pF each; both levels stay low enough for an nmos switch
+xchr hr 0 cap_cmim w=51u l=51u
+xchs hs 0 cap_cmim w=51u l=51u
+xn1 hr_c shr hr 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn2 hs_c shs hs 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* start in the auto-zero, so the operating point is defined
+vshr0 shr_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
+vshs0 shs_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
+venr0 enr_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
+vens0 ens_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
+vaz0 az_0 0 pulse({vdd} 0 {t0-300n} 1n 1n 1 2)
+
+* reference row and 15 repeat rows
+vshr1 shr_1 shr_0 pulse(0 {vdd} {t0} 1n 1n {4*tc-1n} {trow} 16)
+vshs1 shs_1 shs_0 pulse(0 {vdd} {t0+6*tc} 1n 1n {4*tc-1n} {trow} 16)
+vshs2 shs_2 shs_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2.5*tc-1n} {trow} 1)
+venr1 enr_1 enr_0 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 16)
+venr2 enr_2 enr_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2*tc-1n} {trow} 16)
+venr3 enr_3 enr_2 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 1)
+vens1 ens_1 ens_0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 16)
+vens2 ens_2 ens_1 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 1)
+vaz1 az_i az_0 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 1)
+vthp1 thp_1 0 pulse(0 {vdd} {t0+10*tc} 1n 1n {tc-1n} {trow} 16)
+vsr1 sr_1 0 pulse(0 {vdd} {t0+10.5*tc} 1n 1n {0.5*tc-1n} {trow} 16)
+vthn1 thn_1 0 pulse(0 {vdd} {t0+11*tc} 1n 1n {tc-1n} {trow} 16)
+vsf1 sf_1 0 pulse(0 {vdd} {t0+11.5*tc} 1n 1n {0.5*tc-1n} {trow} 16)
+
+* trial rows, repeat rows shortened to 15 cycles
+vshr2 shr_i shr_1 pulse(0 {vdd} {t1} 1n 1n {4*tc-1n} {ttrial} 8)
+vshs3 shs_i shs_2 pulse(0 {vdd} {t1+6*tc} 1n 1n {4*tc-1n} {ttrial} 8)
+venr4 enr_4 enr_3 pulse(0 {vdd} {t1+3*tc} 1n 1n {tc-1n} {ttrial} 8)
+venr5 enr_i enr_4 pulse(0 {vdd} {t1+10*tc} 1n 1n {2*tc-1n} {ttrial} 8)
+vens3 ens_i ens_2 pulse(0 {vdd} {t1+9*tc} 1n 1n {3*tc-1n} {ttrial} 8)
+vthp2 thp_i thp_1 pulse(0 {vdd} {t1+10*tc} 1n 1n {tc-1n} {ttrial} 8)
+vsr2 sr_i sr_1 pulse(0 {vdd} {t1+10.5*tc} 1n 1n {0.5*tc-1n} {ttrial} 8)
+vthn2 thn_i thn_1 pulse(0 {vdd} {t1+11*tc} 1n 1n {tc-1n} {ttrial} 8)
+vsf2 sf_i sf_1 pulse(0 {vdd} {t1+11.5*tc} 1n 1n {0.5*tc-1n} {ttrial} 8)
+
+* control drivers
+xd1 vdd 0 shr_i shr driver
+xd2 vdd 0 shs_i shs driver
+xd3 vdd 0 enr_i det_en_r driver
+xd4 vdd 0 ens_i det_en_s driver
+xd5 vdd 0 az_i az driver
+xd6 vdd 0 thp_i thp driver
+xd7 vdd 0 thn_i thn driver
+xd8 vdd 0 sr_i sr driver
+xd9 vdd 0 sf_i sf driver
+
+xdut vdet 0 hr hs vcm vth det_en_r det_en_s az thp thn sr sf rise fall detector
+
+* sequencer input stand-ins
+xn5 rise_b rise 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp5 rise_b rise vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn6 fall_b fall 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp6 fall_b fall vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+crise rise 0 5f
+cfall fall 0 5f
+
+.nodeset v(rise)=0 v(fall)=0 v(xdut.riseb)={vdd} v(xdut.fallb)={vdd} v(xdut.nb)=0.2 v(xdut.pd)={vdd-0.45}
+
+* a 10 TOhm shunt on every node keeps the floating summing and output nodes from stalling ngspice at power-up edges
+.options rshunt=1e13
+
+.control
+save v(dr) v(df) v(rise) v(fall) v(xdut.outr) v(xdut.outs)
+tran 500n 205u
+
+* the last update ends 1.45 us into the final fall row
+meas tran dr_end find v(dr) at=204.99u
+meas tran df_end find v(df) at=204.99u
+let rise_mv = (0.02 + dr_end)*1e3
+let fall_mv = (0.02 + df_end)*1e3
+echo "rise_mv = $&rise_mv"
+echo "fall_mv = $&fall_mv"
+
+* no flag on the repeat rows, and the held difference drift from row 1 to row 15 at the rise strobe
+meas tran rise_rep max v(rise) from=14.1u to=192u
+meas tran fall_rep max v(fall) from=14.1u to=192u
+let repeat_ok = (rise_rep lt 0.5) and (fall_rep lt 0.5)
+echo "repeat_ok = $&repeat_ok"
+let held = v(xdut.outs) - v(xdut.outr)
+meas tran d_first find held at=14.049u
+meas tran d_last find held at=182.049u
+let drift_mv = (d_last - d_first)*1e3/4
+echo "drift_mv = $&drift_mv"
+.endc
+.end
