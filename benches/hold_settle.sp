@@ -63,6 +63,5 @@ let leak_mv = 1e3*vecmax(abs(droop))
 echo "settle_err_mv = $&settle_err_mv"
 echo "leak_mv = $&leak_mv"
 echo "pedestal_mv = $&pedestal_mv"
-print settle pedestal droop
 .endc
 .end

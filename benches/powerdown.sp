@@ -24,9 +24,8 @@ vhs hss 0 0.25
 rhs hss hs 1g
 chs hs 0 4p
 
-* clock runs, controls held off
-vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-xdclk vdd 0 clks clk driver
+* the sequencer gates the phase clock in power-down, so it rests low
+xdclk vdd 0 0 clk driver
 xdpd vdd 0 0 pd_n driver
 xdrun vdd 0 0 run driver
 xdrst vdd 0 0 rst driver
@@ -36,6 +35,9 @@ xphases vmod 0 clk run p1 p1e p2 p2e p1b p1eb p2b p2eb strobe phases
 xint1 vmod 0 hr hs vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o1p o1n int1
 xint2 vmod 0 o1p o1n vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o2p o2n int2
 xquant vmod 0 o2p o2n strobe q qb quantizer
+
+* both latches hold a decision from the last conversion, so the operating point must not pick their balanced state
+.ic v(xquant.qi)=0 v(xquant.qib)={vdd} v(xphases.a1n)={vdd} v(xphases.a2n)={vdd}
 
 .control
 save i(vmod)

@@ -59,6 +59,5 @@ let q_pc = 1e12*mean(i(vsense)[floor(160e-9/step),floor(560e-9/step)])*400e-9/4
 echo "delay_ns = $&delay_ns"
 echo "decide_ok = $&decide_ok"
 echo "q_pc = $&q_pc"
-print delay right
 .endc
 .end

@@ -51,7 +51,7 @@ xe1cp p1eb e1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xrl1 p1e l1c vss rppd w=0.5u l=12u b=0  $ early-to-late fall of 1 to 2 ns over the corners
 xcl1 l1c vss cap_cmim w=6u l=6u
 xl1sn d1b l1c vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ trips near vtn, which stretches the rc delay at the fast corner where the gates are quickest
-xl1sp d1b l1c vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl1sp d1b l1c vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak, pulls the threshold down to vtn
 xx1n1 x1 a1n x1_m vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xx1n2 x1_m d1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xx1p1 x1 a1n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -32,3 +32,31 @@ Cause
 Fix
   The fit scales and shifts the input of the ideal transfer, as a gain and offset error do, so a
   pure gain and offset error leaves no residual (tests/test_fit.py).
+
+Clock in power-down
+-------------------
+
+Symptom
+  The modulator and bias drew 4.2 uA in power-down at tt, against 200 nA.
+
+Cause
+  The phase generator buffers the clock and retimes run on it, so its clock tree toggled on
+  every row, converting or not.
+
+Fix
+  The sequencer gates the phase clock with an enable that changes only while clk is low. In
+  power-down the phase generator sees a static clock, and the modulator and bias draw 7.5 nA at
+  tt (powerdown bench).
+
+Balanced quantizer latch
+------------------------
+
+Symptom
+  The power-down bench read 67 uA, all of it in the quantizer.
+
+Cause
+  The operating point put the output SR latch in its balanced state, with both outputs and both
+  buffers at mid-rail. In use the latch always holds the last decision.
+
+Fix
+  The bench sets the latch to a decision with .ic, as the last conversion leaves it.

@@ -18,6 +18,7 @@ module sequencer (
     output logic       pd_n,
     output logic       run,
     output logic       rst,
+    output logic       clk_run,
     output logic [9:0] code,
     output logic       valid,
     output logic       repeat_flag
@@ -51,6 +52,7 @@ module sequencer (
   logic        half_rise;
   logic        half_fall;
   logic        half_decide;
+  logic        clock_enable;
   logic [6:0]  ones;
   logic [12:0] twice;
 
@@ -150,6 +152,15 @@ module sequencer (
       half_decide <= cycle == 7'(DECIDE);
     end
   end
+
+  // phase clock gate, enable changes only while clk is low
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      clock_enable <= 1'b0;
+    else
+      clock_enable <= converting;
+  end
+  assign clk_run = clk & clock_enable;
 
   // modulator count, falling edge
   always_ff @(negedge clk or negedge rst_n) begin
