@@ -126,6 +126,11 @@ def deck_text(point, mapping, rows):
     lines = [
         "column conversion of one input after an opposite full-scale row",
         common(point),
+        "* the powered-down detector floats by design; 1 TOhm to ground on every node keeps the",
+        "* solver from losing them, and leaks under 1 pA, far below the holds' own leakage",
+        ".option rshunt=1e12",
+        "* ngspice cuts trtol to 1 for any XSPICE device, which doubles the run; 7 is its own default",
+        ".option xtrtol=7",
         f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
         f"vpix vpix 0 pwl(0 0 {RAMP:g} {{vpix}})",
         * [f"v{name}s {name}s 0 {value}\nr{name} {name}s {name} 100\nc{name} {name} 0 100p"

@@ -102,9 +102,7 @@ cfall fall 0 5f
 
 .control
 save v(dr) v(df) v(rise) v(fall) v(xdut.outr) v(xdut.outs)
-
-* the 2 us step limit only binds between rows, where nothing switches
-tran 500n 205u 0 2u
+tran 500n 205u
 
 * the last update ends 1.45 us into the final fall row
 meas tran dr_end find v(dr) at=204.99u
