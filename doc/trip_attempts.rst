@@ -1,0 +1,38 @@
+Trip spread attempts
+====================
+
+The rows trip_rise and trip_fall hold the trip point to 14 to 26 mV as mean plus and minus three
+sigma over 30 fixed-seed mismatch samples. The first cut misses them at tt. Each attempt below
+was run with the kit's mismatch models and fixed seeds (seed N for sample N), through
+`signoff sim signoff/helder.toml det_trip --corner tt` or the same header written by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 26 26
+
+   * - Attempt
+     - Change
+     - Result at tt
+     - Decision
+   * - 1
+     - First cut: gain-of-four inverter stages, StrongARM latches with 2 um by 1 um input pairs
+       and 1 um by 0.5 um cross-coupled pairs.
+     - 23 samples: rise mean 18.89 mV, sigma 2.27 mV (12.1 to 25.7 mV); fall mean 19.20 mV,
+       sigma 2.36 mV (12.1 to 26.3 mV).
+     - kept, row missed
+   * - 2
+     - Cross-coupled pairs 2 um by 1 um, on a latch-only bench of 12 seeds.
+     - latch offset sigma rose from 4.5 mV to 5.7 mV, about 1.25 mV to 1.6 mV at the input.
+     - rejected
+   * - 3
+     - Latch input pairs 4 um by 1 um in both latches, cross-coupled pairs 2 um by 1 um
+       (latch-only sigma 3.7 mV), in det_trip.
+     - 6 of 8 samples finished: rise mean 20.7 mV, sigma about 1.55 mV; fall 12.5 to 15.5 mV,
+       often at the search floor, because the larger latch load slows the 160 mV settle of
+       the stage. Two samples stopped with a time step too small.
+     - rejected
+
+A breakdown at tt puts the output offset after the auto-zero at about 0.86 mV and the latch at
+about 1.25 mV referred to the input, which leaves about 1.5 mV not yet attributed. The next step
+is offset storage ahead of the latch or a preamplifier, within the 2 pC a row that the
+specification allows.
