@@ -1,7 +1,6 @@
 """Whole-column conversion of five DC inputs, each the second of two rows from power-down."""
 
 import concurrent.futures
-import os
 import pathlib
 import sys
 
@@ -24,20 +23,6 @@ VCOLUMN_BIAS = 1.1
 
 def rising(k):
     return EDGE + k * PERIOD
-
-
-def corner():
-    try:
-        return {
-            "name": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vpix": float(os.environ["SIGNOFF_VPIX"]),
-            "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
-            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"conversion: {missing} is not set; run this bench through signoff")
 
 
 def common(point):
@@ -189,7 +174,7 @@ def convert(point, mapping, index, u):
 
 
 def main():
-    point = corner()
+    point = spice.point("conversion", ("vdd", "vpix"))
     mapping = follower_map(point)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
         results = list(pool.map(lambda item: convert(point, mapping, *item), enumerate(INPUTS)))

@@ -1,6 +1,5 @@
 """Input-referred noise estimate of the modulator from kT/C and .noise of both integrators."""
 
-import os
 import pathlib
 import sys
 
@@ -22,19 +21,6 @@ VOCM_TOLERANCE = 0.1
 
 # flicker slower than this is left to the offset, which drifts from row to row
 LOWEST = 100.0
-
-
-def corner():
-    try:
-        return {
-            "name": os.environ["SIGNOFF_CORNER"],
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
-            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"noise: {missing} is not set; run this bench through signoff")
 
 
 def capacitors(netlist, cell, area, perimeter):
@@ -202,7 +188,7 @@ def integrator(point, sides, cell):
 
 
 def main():
-    point = corner()
+    point = spice.point("noise", ("temp",))
     try:
         netlist = point["netlist"].read_text()
         header = point["header"].read_text()

@@ -1,5 +1,7 @@
 """Running ngspice and reading what it prints."""
 
+import os
+import pathlib
 import re
 import subprocess
 
@@ -23,3 +25,18 @@ def run(deck, folder, minutes=60):
     if done.returncode != 0 or problems:
         raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(problems[:3]) or 'see ' + str(log)}")
     return figures(text)
+
+
+def point(bench, numbers):
+    """The corner that signoff hands a command bench: its folders and the named numeric settings."""
+    try:
+        found = {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        }
+        found |= {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in numbers}
+    except KeyError as missing:
+        raise SystemExit(f"{bench}: {missing} is not set; run this bench through signoff")
+    return found

@@ -54,3 +54,19 @@ def test_good_deck_gives_its_figure(tmp_path):
         ".end",
     ]) + "\n")
     assert spice.run(deck, tmp_path)["half"] == pytest.approx(0.75)
+
+
+def test_point_reads_the_corner(monkeypatch, tmp_path):
+    for name, value in {"CORNER": "ss_cold", "HEADER": "h.spice", "NETLIST": "c.spice", "DIR": str(tmp_path),
+                        "VDD": "1.08", "TEMP": "-40"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    found = spice.point("bench", ("vdd", "temp"))
+    assert found["name"] == "ss_cold" and found["vdd"] == 1.08 and found["temp"] == -40.0
+    assert found["dir"] == tmp_path
+
+
+def test_point_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VPIX", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(SystemExit, match="SIGNOFF_"):
+        spice.point("conversion", ("vpix",))
