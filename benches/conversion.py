@@ -25,9 +25,12 @@ def rising(k):
     return EDGE + k * PERIOD
 
 
-def common(point):
+def write_column(point):
     column = (ROOT / "blocks" / "column.spice").read_text().replace("$ROOT", str(ROOT))
     (point["dir"] / "column.spice").write_text(column)
+
+
+def common(point):
     return "\n".join([
         f".include {point['header']}",
         f".include {point['netlist']}",
@@ -175,6 +178,7 @@ def convert(point, mapping, index, u):
 
 def main():
     point = spice.point("conversion", ("vdd", "vpix"))
+    write_column(point)
     mapping = follower_map(point)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
         results = list(pool.map(lambda item: convert(point, mapping, *item), enumerate(INPUTS)))

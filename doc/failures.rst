@@ -60,3 +60,45 @@ Cause
 
 Fix
   The bench sets the latch to a decision with .ic, as the last conversion leaves it.
+
+Column netlist written by every input
+-------------------------------------
+
+Symptom
+  One of the five conversions of a corner stopped at once with an unknown subcircuit, column.
+
+Cause
+  Each input's deck rewrote the shared copy of blocks/column.spice in the corner's folder while
+  the other inputs' ngspice runs were reading it.
+
+Fix
+  The bench writes the copy once, before the five runs start.
+
+Time step too small in the conversion
+-------------------------------------
+
+Symptom
+  All five conversions at tt stopped with a time step too small, at random points of the second
+  row, once xtrtol was raised to 7.
+
+Cause
+  The powered-down detector leaves its summing and output nodes floating by design, and the
+  solver lost them when the truncation tolerance allowed longer steps.
+
+Fix
+  The conversion deck adds 1 TOhm from every node to ground (rshunt), as the detector benches
+  already do. Two inputs at tt then ran to the end.
+
+Slow conversion
+---------------
+
+Symptom
+  One conversion of two rows took over 40 minutes of one core.
+
+Cause
+  ngspice cuts trtol to 1 when any XSPICE device is present, and tstep = 1 ns capped every step
+  at 1 ns in the idle parts of the rows.
+
+Fix
+  tstep = 10 ns and xtrtol = 7 in the conversion deck. A conversion still takes about 25 minutes
+  of one core at tt, over the plan's 10 minutes.
