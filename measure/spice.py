@@ -14,7 +14,7 @@ def figures(text):
     return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
 
 
-def run(deck, folder, minutes=60):
+def run(deck, folder, minutes=110):
     """Run one deck in batch mode in folder and return its figures; any ngspice failure raises."""
     log = folder / (deck.stem + ".log")
     with open(log, "w") as out:
