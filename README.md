@@ -36,7 +36,9 @@ stopped with a time step too small in their second row and the others had not fi
 signoff's hour ran out. In run A the tt conversion failed on a shared netlist copy (since
 mended), and the ss_cold and ff_hot conversions ran out of time on a loaded machine. At ff_hot the
 first row at +0.6 V stops with a time step too small at 9.56 us, with or without more Newton
-iterations. The transfer of the five inputs at tt is therefore not yet measured, and
+iterations. The -0.54 V input at tt stops at 16.55 us in the same way with itl4 = 100.
+Both stops come at the same instant on every run, so they point at a circuit state, not at the
+solver's tolerances. The transfer of the five inputs at tt is therefore not yet measured, and
 conversion_typ stays open.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | State |
