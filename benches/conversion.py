@@ -119,9 +119,6 @@ def deck_text(point, mapping, rows):
         ".option rshunt=1e12",
         "* ngspice cuts trtol to 1 for any XSPICE device, which doubles the run; 7 is its own default",
         ".option xtrtol=7",
-        "* more Newton iterations at a time point before the step is cut, since a latch deciding",
-        "* at the strobe took more than ten and the run stopped with a time step too small",
-        ".option itl4=100",
         f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
         f"vpix vpix 0 pwl(0 0 {RAMP:g} {{vpix}})",
         * [f"v{name}s {name}s 0 {value}\nr{name} {name}s {name} 100\nc{name} {name} 0 100p"

@@ -102,3 +102,18 @@ Cause
 Fix
   tstep = 10 ns and xtrtol = 7 in the conversion deck. A conversion still takes about 25 minutes
   of one core at tt, over the plan's 10 minutes.
+
+Conversion stops at a fixed instant
+-----------------------------------
+
+Symptom
+  With the first row at +0.6 V, the conversion stops with a time step too small at 9.56 us at
+  ff_hot (first row) and at 16.55 us at tt for the -0.54 V input (second row). The -0.27 V input
+  at tt stopped at 22.55 us.
+
+Cause
+  Not found yet. The stops come at the same instant on every run, with itl4 = 100 too, so they
+  point at a circuit state rather than at the solver's tolerances.
+
+Fix
+  None yet. The conversion rows stay on the open list.
