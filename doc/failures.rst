@@ -46,7 +46,7 @@ Cause
 Fix
   The sequencer gates the phase clock with an enable that changes only while clk is low. In
   power-down the phase generator sees a static clock, and the modulator and bias draw 7.5 nA at
-  tt (powerdown bench, run A of the README's results).
+  tt (powerdown bench, run A listed under Results in the helder-column overview).
 
 Balanced quantizer latch
 ------------------------
@@ -87,7 +87,7 @@ Cause
 
 Fix
   The conversion deck adds 1 TOhm from every node to ground (rshunt), as the detector benches
-  already do. Two inputs at tt then ran to the end (run C of the README's results).
+  already do. Two inputs at tt then ran to the end (run C listed under Results in the helder-column overview).
 
 Slow conversion
 ---------------
@@ -101,7 +101,7 @@ Cause
 
 Fix
   tstep = 10 ns and xtrtol = 7 in the conversion deck. A conversion still takes about 25 minutes
-  of one core at tt (run C of the README's results), over the plan's 10 minutes.
+  of one core at tt (run C listed under Results in the helder-column overview), over the plan's 10 minutes.
 
 Conversion stops at a fixed instant
 -----------------------------------

@@ -5,8 +5,8 @@ The rows trip_rise and trip_fall hold the trip point to 14 to 26 mV as mean plus
 sigma over 30 fixed-seed mismatch samples. The first cut misses them at tt. Each attempt below
 was run with the kit's mismatch models and fixed seeds (seed N for sample N), through
 `signoff sim signoff/helder.toml det_trip --corner tt` or the same header written by hand, on
-the detector as committed in 773552f with the changes that each row names. The whole run A of
-the README's results then measured sigma 2.5 mV (rise) and 2.2 mV (fall) at tt, 1.9 and 2.3 mV at
+the detector as committed in 773552f with the changes that each row names. The whole run A, listed under
+Results in the helder-column overview, then measured sigma 2.5 mV (rise) and 2.2 mV (fall) at tt, 1.9 and 2.3 mV at
 ss_cold and 3.3 and 3.0 mV at ff_hot, with 18 of 90 samples stopped by a time step too small.
 
 .. list-table::
