@@ -71,7 +71,7 @@ row gives the failing case, its severity, the fix taken and the run or test that
      - high
      - The conversion bench runs its five inputs side by side, a trip sample is one transient with
        a bounded scan, and faults aim at short benches.
-     - the CI time recorded in the README
+     - the CI time recorded under Budgets in the helder-column overview
    * - D10
      - The count of the second-order cascade spans more than 1024 codes over full scale.
      - medium
