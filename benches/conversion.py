@@ -181,7 +181,11 @@ def main():
     write_column(point)
     mapping = follower_map(point)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
-        results = list(pool.map(lambda item: convert(point, mapping, *item), enumerate(INPUTS)))
+        futures = [pool.submit(convert, point, mapping, index, u) for index, u in enumerate(INPUTS)]
+        done, _ = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        if any(future.exception() for future in done):
+            spice.stop_all()
+        results = [future.result() for future in futures]
     for k, result in enumerate(results):
         print(f"input{k}_v = {result['u']:.6f}")
         print(f"code{k} = {result['code']}")

@@ -4,8 +4,11 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+RUNNING = set()
+LOCK = threading.Lock()
 FAILURES = re.compile(r"(?im)^.*(?:error|failed|timestep too small|singular matrix|no convergence).*$")
 
 
@@ -18,13 +21,29 @@ def run(deck, folder, minutes=110):
     """Run one deck in batch mode in folder and return its figures; any ngspice failure raises."""
     log = folder / (deck.stem + ".log")
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        with LOCK:
+            RUNNING.add(process)
+        try:
+            returncode = process.wait(timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            raise RuntimeError(f"ngspice had not finished {deck} after {minutes} minutes")
+        finally:
+            with LOCK:
+                RUNNING.discard(process)
     text = log.read_text(errors="replace")
     problems = FAILURES.findall(text)
-    if done.returncode != 0 or problems:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(problems[:3]) or 'see ' + str(log)}")
+    if returncode != 0 or problems:
+        raise RuntimeError(f"ngspice failed on {deck} (exit {returncode}): {'; '.join(problems[:3]) or 'see ' + str(log)}")
     return figures(text)
+
+
+def stop_all():
+    """End every ngspice run still going, once one of a set has failed and the set can't pass."""
+    with LOCK:
+        for process in RUNNING:
+            process.kill()
 
 
 def point(bench, numbers):

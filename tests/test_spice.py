@@ -70,3 +70,36 @@ def test_point_without_signoff_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(SystemExit, match="SIGNOFF_"):
         spice.point("conversion", ("vpix",))
+
+
+def test_stop_all_ends_a_long_run(tmp_path):
+    import threading
+    import time
+
+    deck = tmp_path / "long.sp"
+    deck.write_text("\n".join([
+        "long",
+        "v1 a 0 sin(0 1 1meg)",
+        "r1 a b 1k",
+        "c1 b 0 1n",
+        ".control",
+        "tran 1n 100m",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    caught = []
+
+    def target():
+        try:
+            spice.run(deck, tmp_path)
+        except RuntimeError as error:
+            caught.append(error)
+
+    worker = threading.Thread(target=target)
+    start = time.monotonic()
+    worker.start()
+    time.sleep(1)
+    spice.stop_all()
+    worker.join(30)
+    assert not worker.is_alive() and caught
+    assert time.monotonic() - start < 30
