@@ -115,7 +115,7 @@ truncation tolerance to 1 for any XSPICE device and the run takes twice as long.
 |---|---|---|
 | one conversion run (two rows, one input) | 10 minutes of one core | about 25 minutes of one core at tt (run C, two inputs, 1477 s and 1490 s with the machine shared) |
 | one det_trip sample | 60 s | 55 to 75 s of CPU at tt and ff_hot |
-| whole CI on 8 cores | 40 minutes | run A took 60 minutes in signoff, where it stopped the ss_cold and ff_hot conversions at the hour; the conversion bench now has 110 minutes, so a whole run is expected to take 80 to 100 minutes |
+| whole CI on 8 cores | 40 minutes | run A took 60 minutes in signoff, where it stopped the ss_cold and ff_hot conversions at the hour; the conversion bench now has 110 minutes, so a whole run is expected to take 60 to 100 minutes, since the conversion bench now ends its other inputs once one has failed |
 
 CI's limit is 120 minutes. The conversion dominates: 15 runs of about 25 minutes of one core
 each. Both the conversion and the CI time are over the plan's budgets.
