@@ -80,7 +80,7 @@ Rows of the project's own (plan budgets and guard figures), run A:
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the sequencer library and converts the five DC inputs at the typical corner, printing each code |
+| `make convert` | builds the sequencer library and converts the five DC inputs at the typical corner, printing each code (at present the -0.54 V input stops, as Results says) |
 | `make test` | runs the pytest tests, then `signoff run signoff/helder.toml` whole |
 
 The project needs the sign-off command `signoff`, installed on the build machine, together with
