@@ -115,7 +115,7 @@ def deck_text(point, mapping, rows):
         "column conversion of one input after an opposite full-scale row",
         common(point),
         "* the powered-down detector floats by design; 1 TOhm to ground on every node keeps the",
-        "* solver from losing them, and leaks under 1 pA, far below the holds' own leakage",
+        "* solver from losing them, and leaks about 1 pA a node, below the holds' own leakage",
         ".option rshunt=1e12",
         "* ngspice cuts trtol to 1 for any XSPICE device, which doubles the run; 7 is its own default",
         ".option xtrtol=7",

@@ -1,3 +1,6 @@
+import threading
+import time
+
 import pytest
 
 from measure import spice
@@ -21,9 +24,13 @@ def test_missing_deck_fails(tmp_path):
         spice.run(deck, tmp_path)
 
 
+def write_deck(path, lines):
+    path.write_text("\n".join([*lines, ".endc", ".end"]) + "\n")
+    return path
+
+
 def test_failed_measure_fails(tmp_path):
-    deck = tmp_path / "divider.sp"
-    deck.write_text("\n".join([
+    deck = write_deck(tmp_path / "divider.sp", [
         "divider",
         "v1 a 0 1",
         "r1 a b 1k",
@@ -33,16 +40,13 @@ def test_failed_measure_fails(tmp_path):
         "print v(b)",
         "tran 1n 10n",
         "meas tran never when v(b)=5 rise=1",
-        ".endc",
-        ".end",
-    ]) + "\n")
+    ])
     with pytest.raises(RuntimeError, match="never"):
         spice.run(deck, tmp_path)
 
 
 def test_good_deck_gives_its_figure(tmp_path):
-    deck = tmp_path / "divider.sp"
-    deck.write_text("\n".join([
+    deck = write_deck(tmp_path / "divider.sp", [
         "divider",
         "v1 a 0 1",
         "r1 a b 1k",
@@ -50,9 +54,7 @@ def test_good_deck_gives_its_figure(tmp_path):
         ".control",
         "op",
         "echo \"half = $&v(b)\"",
-        ".endc",
-        ".end",
-    ]) + "\n")
+    ])
     assert spice.run(deck, tmp_path)["half"] == pytest.approx(0.75)
 
 
@@ -73,20 +75,14 @@ def test_point_without_signoff_fails(monkeypatch):
 
 
 def test_stop_all_ends_a_long_run(tmp_path):
-    import threading
-    import time
-
-    deck = tmp_path / "long.sp"
-    deck.write_text("\n".join([
+    deck = write_deck(tmp_path / "long.sp", [
         "long",
         "v1 a 0 sin(0 1 1meg)",
         "r1 a b 1k",
         "c1 b 0 1n",
         ".control",
         "tran 1n 100m",
-        ".endc",
-        ".end",
-    ]) + "\n")
+    ])
     caught = []
 
     def target():

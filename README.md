@@ -104,7 +104,7 @@ that failed is on the open list, signoff/pending, which CI prints.
 Every run uses gear integration with reltol = 1e-4 and the kit's models at the corner that
 signoff sets. Benches whose circuits hold charge on nodes with no DC path by design (the
 powered-down detector, the open holds, the switched-capacitor nodes) add `.option rshunt`, 1 TOhm
-or 10 TOhm to ground on every node, which leaks under 1 pA. The conversion bench starts from a
+or 10 TOhm to ground on every node, which leaks about 1 pA a node or less. The conversion bench starts from a
 discharged circuit on a 1 us supply ramp (`uic`), so no operating point is needed and none comes
 from ngspice's transient fallback. It also sets xtrtol = 7, since ngspice otherwise cuts the
 truncation tolerance to 1 for any XSPICE device and the run takes twice as long.
