@@ -1,28 +1,41 @@
-"""Whole-column conversion of five DC inputs, each the second of two rows from power-down."""
+"""Whole-column conversion of five DC inputs, each on the first row after power-down release."""
 
 import concurrent.futures
+import os
 import pathlib
 import sys
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import fit, spice  # noqa: E402
+from measure import fit, loop, spice, waves  # noqa: E402
 
 INPUTS = [-0.54, -0.27, 0.0, 0.27, 0.54]
-OPPOSITE = 0.6
 VCM = 0.55
 PERIOD = 100e-9
 EDGE = 50.5e-9
-FIRST_ROW = 20
+ROW_START = 20
 RAMP = 1e-6
 RELEASE = 1.5e-6
-ROW_CYCLES = 120
 VCOLUMN_BIAS = 1.1
+LANDING = 5e-3
+AIM = 1e-3
+PASSES = 3
+FIRST_COUNTED = 21
+LAST_COUNTED = 116
+SETTLED = 0.01
+WAKE_LINES = {
+    "vbn": "v(xcol.vbn)",
+    "vbp": "v(xcol.vbp)",
+    "int1_tail": "@n.xcol.xint1.xmt.nsg13_lv_pmos[ids]",
+    "int2_tail": "@n.xcol.xint2.xmt.nsg13_lv_pmos[ids]",
+}
 
 
 def rising(k):
-    return EDGE + k * PERIOD
+    return EDGE + (ROW_START + k) * PERIOD
 
 
 def write_column(point):
@@ -35,17 +48,40 @@ def common(point):
         f".include {point['header']}",
         f".include {point['netlist']}",
         f".include {ROOT / 'benches' / 'pixel.spice'}",
-        f".include {point['dir'] / 'column.spice'}",
         f".param vpix={point['vpix']}",
         "vbcol vbcol 0 %g" % VCOLUMN_BIAS,
     ])
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.4e} {v:.5g}" for t, v in points) + ")"
+
+
+def pulse(level, start, stop):
+    return pwl([(0.0, 0.0), (start, 0.0), (start + 1e-9, level), (stop, level), (stop + 1e-9, 0.0)])
+
+
+def pixel_lines(point):
+    """Supplies and the pixel's own controls for one row that starts at cycle 0."""
+    vpix = point["vpix"]
+    return [
+        f"vpix vpix 0 pwl(0 0 {RAMP:g} {{vpix}})",
+        f"vrstpx rst_px 0 {pulse(vpix, rising(-3) + 5e-9, rising(-1) - 5e-9)}",
+        f"vpdset pdset 0 {pulse(vpix, rising(0) + 5e-9, rising(4) - 5e-9)}",
+        f"vtx tx 0 {pulse(vpix, rising(4) + 5e-9, rising(6) - 5e-9)}",
+    ]
+
+
+# the holds take the column level at the opening of shr (cycle 4) and of shs (half a cycle into 12)
+RESET_AT = rising(4) - 2e-9
+SIGNAL_AT = rising(12) + PERIOD / 2 - 2e-9
 
 
 def follower_map(point):
     """Column level against reset drain voltage, with the reset switch on, at this corner."""
     folder = point["dir"] / "pixel"
     folder.mkdir(exist_ok=True)
-    deck = folder / "pixel.sp"
+    deck = folder / "follower.sp"
     deck.write_text("\n".join([
         "pixel follower transfer",
         common(point),
@@ -62,9 +98,9 @@ def follower_map(point):
     ]) + "\n")
     spice.run(deck, folder)
     rows = [line.split() for line in (folder / "follower.txt").read_text().splitlines() if line.strip()]
-    drain = [float(row[0]) for row in rows]
-    level = [float(row[1]) for row in rows]
-    if len(drain) < 10 or any(b <= a for a, b in zip(level, level[1:])):
+    drain = np.array([float(row[0]) for row in rows])
+    level = np.array([float(row[1]) for row in rows])
+    if len(drain) < 10 or np.any(np.diff(level) <= 0):
         raise RuntimeError("pixel follower map is short or not monotonic")
     return drain, level
 
@@ -73,115 +109,147 @@ def drain_for(level, mapping):
     drain, levels = mapping
     if not levels[0] <= level <= levels[-1]:
         raise RuntimeError(f"column level {level:.3f} V is outside the follower's range")
-    for k in range(len(levels) - 1):
-        if levels[k] <= level <= levels[k + 1]:
-            share = (level - levels[k]) / (levels[k + 1] - levels[k])
-            return drain[k] + share * (drain[k + 1] - drain[k])
+    return float(np.interp(level, levels, drain))
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.4e} {v:.5g}" for t, v in points) + ")"
+def row_levels(point, drains, name):
+    """Reset and signal levels on the column as the holds take them, one pixel a drain pair."""
+    folder = point["dir"] / "pixel"
+    deck = folder / f"{name}.sp"
+    lines = ["pixel levels in the row's own timing", common(point), *pixel_lines(point)]
+    for k, (reset, diode) in enumerate(drains):
+        lines += [f"vrd{k} vrd{k} 0 {reset:.6f}", f"vpd{k} vpd{k} 0 {diode:.6f}",
+                  f"xpix{k} vpix 0 vrd{k} vpd{k} rst_px tx pdset vbcol col{k} pixel", f"rleak{k} col{k} 0 1e12"]
+    lines += [".control", f"tran 10n {SIGNAL_AT + 10e-9:.4e} uic"]
+    for k in range(len(drains)):
+        lines += [f"meas tran reset{k} find v(col{k}) at={RESET_AT:.4e}",
+                  f"meas tran signal{k} find v(col{k}) at={SIGNAL_AT:.4e}"]
+    lines += [".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    values = spice.run(deck, folder)
+    try:
+        return [(values[f"reset{k}"], values[f"signal{k}"]) for k in range(len(drains))]
+    except KeyError as missing:
+        raise RuntimeError(f"pixel levels: ngspice printed no {missing}")
 
 
-def deck_text(point, mapping, rows):
+def drains_for(point, inputs):
+    """Drain pairs whose row puts each input within LANDING of its value on the column."""
+    mapping = follower_map(point)
+    targets = [(VCM + u / 2, VCM - u / 2) for u in inputs]
+    drains = [(drain_for(r, mapping), drain_for(s, mapping)) for r, s in targets]
+    slope = np.gradient(mapping[0], mapping[1])
+    for attempt in range(PASSES):
+        levels = row_levels(point, drains, f"levels{attempt}")
+        errors = [(r - tr, s - ts) for (r, s), (tr, ts) in zip(levels, targets)]
+        if all(abs(er - es) <= AIM and max(abs(er), abs(es)) <= LANDING for er, es in errors):
+            return drains
+        drains = [(dr - float(np.interp(tr, mapping[1], slope)) * er, ds - float(np.interp(ts, mapping[1], slope)) * es)
+                  for (dr, ds), (tr, ts), (er, es) in zip(drains, targets, errors)]
+    raise RuntimeError(f"pixel levels still miss their targets after {PASSES} passes: {errors}")
+
+
+def deck_text(point, drains, reltol):
     vdd = point["vdd"]
-    vpix = point["vpix"]
-    starts = [FIRST_ROW + n * ROW_CYCLES for n in range(len(rows))]
-    changes = [0.0] + [rising(s - 4) for s in starts[1:]]
-
-    def steps(levels):
-        wave = [(0.0, levels[0])]
-        for change, level in zip(changes[1:], levels[1:]):
-            wave += [(change, wave[-1][1]), (change + 1e-9, level)]
-        return pwl(wave)
-
-    drains = steps([drain_for(VCM + u / 2, mapping) for u in rows])
-    diodes = steps([drain_for(VCM - u / 2, mapping) for u in rows])
-
-    def pulses(level, windows):
-        wave = [(0.0, 0.0)]
-        for start, stop in windows:
-            wave += [(start, 0.0), (start + 1e-9, level), (stop, level), (stop + 1e-9, 0.0)]
-        return pwl(wave)
-
-    reset = [(rising(s - 3) + 5e-9, rising(s - 1) - 5e-9) for s in starts]
-    preset = [(rising(s) + 5e-9, rising(s + 4) - 5e-9) for s in starts]
-    transfer = [(rising(s + 4) + 5e-9, rising(s + 6) - 5e-9) for s in starts]
-    strobes = [(rising(s) - 50e-9, rising(s) + 40e-9) for s in starts]
-    stop = rising(starts[-1] + ROW_CYCLES - 1)
-    last = starts[-1]
-
+    reset, diode = drains
+    strobe = pulse(vdd, rising(0) - 50e-9, rising(0) + 40e-9)
+    stop = rising(LAST_COUNTED + 2)
     lines = [
-        "column conversion of one input after an opposite full-scale row",
+        "column conversion of one input on the first row after power-down release",
         common(point),
+        f".include {point['dir'] / 'column.spice'}",
+        * ([f".option reltol={reltol:g}"] if reltol else []),
         "* the powered-down detector floats by design; 1 TOhm to ground on every node keeps the",
         "* solver from losing them, and leaks about 1 pA a node, below the holds' own leakage",
         ".option rshunt=1e12",
         "* ngspice cuts trtol to 1 for any XSPICE device, which doubles the run; 7 is its own default",
         ".option xtrtol=7",
         f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
-        f"vpix vpix 0 pwl(0 0 {RAMP:g} {{vpix}})",
         * [f"v{name}s {name}s 0 {value}\nr{name} {name}s {name} 100\nc{name} {name} 0 100p"
            for name, value in (("vcm", 0.55), ("vcmi", 0.30), ("vrefp", 0.95), ("vrefn", 0.15), ("vth", 0.63))],
         f"vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)",
         "rclk clks clk 50",
         f"vrstn rst_n 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 1e-9:g} {vdd})",
-        f"vrow row 0 {pulses(vdd, strobes)}",
+        f"vrow row 0 {strobe}",
         "vforce force 0 0",
-        f"vrd vrd 0 {drains}",
-        f"vpd vpd 0 {diodes}",
-        f"vrstpx rst_px 0 {pulses(vpix, reset)}",
-        f"vpdset pdset 0 {pulses(vpix, preset)}",
-        f"vtx tx 0 {pulses(vpix, transfer)}",
+        *pixel_lines(point),
+        f"vrd vrd 0 {reset:.6f}",
+        f"vpd vpd 0 {diode:.6f}",
         "xpix vpix 0 vrd vpd rst_px tx pdset vbcol col pixel",
         "xcol vdd 0 col clk rst_n row force vcm vcmi vrefp vrefn vth",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid repeat column",
         ".control",
         "save v(col) v(valid) v(repeat) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)"
-        " v(code7) v(code8) v(code9) v(xcol.pd_n) v(xcol.p1) i(vdd)",
+        " v(code7) v(code8) v(code9) v(xcol.pd_n) v(xcol.p1) i(vdd) " + " ".join(WAKE_LINES.values()),
         f"tran 10n {stop:.4e} uic",
-        f"meas tran col_reset find v(col) at={rising(last + 4) - 2e-9:.4e}",
-        f"meas tran col_signal find v(col) at={rising(last + 12) - 50e-9 - 2e-9:.4e}",
-        f"meas tran t_valid when v(valid)={vdd / 2} rise=1 td={rising(last + 100):.4e}",
-        f"meas tran t_pd when v(xcol.pd_n)={vdd / 2} rise=1 td={rising(last + 11):.4e}",
-        f"meas tran t_phi1 when v(xcol.p1)={vdd / 2} rise=1 td={rising(last + 21) - 20e-9:.4e}",
-        f"meas tran isupply avg i(vdd) from={rising(last + 21):.4e} to={rising(last + 117):.4e}",
-        f"meas tran repeat_level find v(repeat) at={rising(last + 20):.4e}",
-        * [f"meas tran bit{k} find v(code{k}) at={rising(last + 118):.4e}" for k in range(10)],
+        f"meas tran col_reset find v(col) at={RESET_AT:.4e}",
+        f"meas tran col_signal find v(col) at={SIGNAL_AT:.4e}",
+        f"meas tran t_pd when v(xcol.pd_n)={vdd / 2} rise=1 td={rising(11):.4e}",
+        f"meas tran t_phi1 when v(xcol.p1)={vdd / 2} rise=1 td={rising(FIRST_COUNTED) - 20e-9:.4e}",
+        f"meas tran isupply avg i(vdd) from={rising(FIRST_COUNTED):.4e} to={rising(LAST_COUNTED + 1):.4e}",
+        f"meas tran repeat_level find v(repeat) at={rising(20):.4e}",
+        * [f"meas tran bit{k} find v(code{k}) at={rising(LAST_COUNTED + 2) - 1e-9:.4e}" for k in range(10)],
+        "wrdata wake.txt " + " ".join(WAKE_LINES.values()),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def convert(point, mapping, index, u):
+def settle_time(folder, t_pd):
+    """Moment after t_pd from which the bias lines and both tail currents stay within 1 % of final.
+
+    Each line is read once a cycle, 2 ns before the rising clock edge, where the switched
+    capacitors are quiet.
+    """
+    table = np.loadtxt(folder / "wake.txt", ndmin=2)
+    if table.shape[1] != 2 * len(WAKE_LINES):
+        raise RuntimeError(f"wake.txt has {table.shape[1]} columns, expected {2 * len(WAKE_LINES)}")
+    instants = np.array([rising(k) - 2e-9 for k in range(12, LAST_COUNTED + 1)])
+    latest = t_pd
+    for column, name in enumerate(WAKE_LINES):
+        values = np.interp(instants, table[:, 2 * column], table[:, 2 * column + 1])
+        latest = max(latest, waves.settled_from(instants, values, SETTLED))
+    return latest
+
+
+def convert(point, index, u, drains, reltol=None):
     folder = point["dir"] / f"input{index}"
     folder.mkdir(exist_ok=True)
     deck = folder / "conversion.sp"
-    deck.write_text(deck_text(point, mapping, [OPPOSITE if u <= 0 else -OPPOSITE, u]))
+    deck.write_text(deck_text(point, drains, reltol))
     values = spice.run(deck, folder)
     vdd = point["vdd"]
-    needed = ["col_reset", "col_signal", "t_valid", "t_pd", "t_phi1", "isupply", "repeat_level",
-              *[f"bit{k}" for k in range(10)]]
+    needed = ["col_reset", "col_signal", "t_pd", "t_phi1", "isupply", "repeat_level", *[f"bit{k}" for k in range(10)]]
     missing = [name for name in needed if name not in values]
     if missing:
         raise RuntimeError(f"input {u:+.2f} V: ngspice printed no {', '.join(missing)}")
-    code = sum(1 << k for k in range(10) if values[f"bit{k}"] > vdd / 2)
+    sampled = values["col_reset"] - values["col_signal"]
+    if abs(sampled - u) > LANDING:
+        raise RuntimeError(f"input {u:+.2f} V landed at {sampled:+.4f} V on the column, over {LANDING * 1e3:g} mV off")
+    awake = max(values["t_phi1"], settle_time(folder, values["t_pd"]))
     return {
-        "u": values["col_reset"] - values["col_signal"],
-        "code": code,
+        "u": sampled,
+        "code": sum(1 << k for k in range(10) if values[f"bit{k}"] > vdd / 2),
         "converted": values["repeat_level"] < vdd / 2,
-        "wake_ns": (values["t_phi1"] - values["t_pd"]) * 1e9,
+        "wake_ns": (awake - values["t_pd"]) * 1e9,
         "iactive_ua": -values["isupply"] * 1e6,
     }
 
 
+def chosen_inputs():
+    text = os.environ.get("CONVERSION_INPUTS", "").strip()
+    return [float(word) for word in text.split()] if text else INPUTS
+
+
 def main():
     point = spice.point("conversion", ("vdd", "vpix"))
+    inputs = chosen_inputs()
+    reltol = float(os.environ["CONVERSION_RELTOL"]) if os.environ.get("CONVERSION_RELTOL") else None
     write_column(point)
-    mapping = follower_map(point)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
-        futures = [pool.submit(convert, point, mapping, index, u) for index, u in enumerate(INPUTS)]
+    drains = drains_for(point, inputs)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(inputs)) as pool:
+        futures = [pool.submit(convert, point, index, u, pair, reltol) for index, (u, pair) in enumerate(zip(inputs, drains))]
         done, _ = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
         if any(future.exception() for future in done):
             spice.stop_all()
@@ -189,13 +257,18 @@ def main():
     for k, result in enumerate(results):
         print(f"input{k}_v = {result['u']:.6f}")
         print(f"code{k} = {result['code']}")
+        print(f"ideal{k} = {loop.ideal_code(result['u'])}")
     flagged = sum(result["converted"] for result in results)
     print(f"flagged_rows = {flagged}")
     if flagged != len(results):
-        raise SystemExit("conversion: a changed row was not flagged, so its code is the previous row's")
-    print(f"inl_lsb = {fit.residual_lsb([r['u'] for r in results], [r['code'] for r in results]):.3f}")
+        raise SystemExit("conversion: a first row was not converted, so its code is stale")
     print(f"wake_ns = {max(r['wake_ns'] for r in results):.1f}")
     print(f"iactive_ua = {max(r['iactive_ua'] for r in results):.1f}")
+    if len(results) >= 3:
+        sampled = [r["u"] for r in results]
+        codes = [r["code"] for r in results]
+        print(f"gain = {fit.gain(sampled, codes):.4f}")
+        print(f"inl_lsb = {fit.residual_lsb(sampled, codes):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 phase generator timing
 
-* supply, clock and run, run rising and falling on clk rising edges as the sequencer drives it
+* supply, clock and run, run rising and falling just after clk falling edges as the sequencer drives it
 vdd vdd 0 {vdd}
 vsense vdd vddp 0
 vclk clk_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-vrun run_in 0 pwl(0 0 350n 0 351n {vdd} 1150n {vdd} 1151n 0)
+vrun run_in 0 pwl(0 0 401n 0 402n {vdd} 1201n {vdd} 1202n 0)
 xdc vdd 0 clk_in clk driver
 xdr vdd 0 run_in run driver
 xdut vddp 0 clk run p1 p1e p2 p2e p1b p1eb p2b p2eb strobe phases

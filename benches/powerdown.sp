@@ -24,8 +24,9 @@ vhs hss 0 0.25
 rhs hss hs 1g
 chs hs 0 4p
 
-* the sequencer gates the phase clock in power-down, so it rests low
-xdclk vdd 0 0 clk driver
+* the column clock keeps running in power-down, since other columns convert
+vclk clk_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+xdclk vdd 0 clk_in clk driver
 xdpd vdd 0 0 pd_n driver
 xdrun vdd 0 0 run driver
 xdrst vdd 0 0 rst driver

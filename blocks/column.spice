@@ -7,15 +7,16 @@
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
 abridge_in [clk rst_n row force q rise fall] [dclk drst_n drow dforce dq drise dfall] to_logic
 aseq [dfall drise dq dforce drow drst_n dclk]
-+ [dclk_run drepeat dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ [drepeat dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 +  drst drun dpd_n dsf dsr dthn dthp daz dden_s dden_r dshs dshr] sequencer_lib
-abridge_out [dclk_run dshr dshs dden_r dden_s daz dthp dthn dsr dsf dpd_n drun drst]
-+ [lclk_run lshr lshs lden_r lden_s laz lthp lthn lsr lsf lpd_n lrun lrst] to_analog
+abridge_out [dshr dshs dden_r dden_s daz dthp dthn dsr dsf dpd_n drun drst]
++ [lshr lshs lden_r lden_s laz lthp lthn lsr lsf lpd_n lrun lrst] to_analog
 abridge_code [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dvalid drepeat]
 + [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid repeat] to_analog
 
 * control drivers
-xdclk vdd vss lclk_run clkd driver
+* the phase clock comes from the analog clock, so no bridge switches on every cycle
+xdclk vdd vss clk clkd driver
 xdshr vdd vss lshr shr driver
 xdshs vdd vss lshs shs driver
 xdenr vdd vss lden_r den_r driver

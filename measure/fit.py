@@ -40,25 +40,36 @@ def line_residual(inputs, codes, ideal):
     return float(np.max(np.abs(codes - (gain * ideal + offset))) / gain)
 
 
-def residual_lsb(inputs, codes, transfer=None):
-    """Largest residual of the codes, in LSB of 1.17 mV referred to the input, after the fit.
+def fitted(inputs, codes, transfer=None):
+    """Gain, offset (V) and largest residual (LSB of 1.17 mV at the input) of the codes after the fit.
 
     inputs are the differential inputs (V) that the converter sampled, codes what it returned,
-    transfer the ideal transfer (array of inputs to array of codes).
+    transfer the ideal transfer (array of inputs to array of codes). The gain is that of the
+    converter against the ideal transfer: 0.9 means the codes span 90 % of the ideal span.
     """
     inputs, codes = _checked(inputs, codes)
     transfer = transfer or loop.ideal_codes
-    slope = np.polyfit(inputs, codes, 1)[0]
+    slope, intercept = np.polyfit(inputs, codes, 1)
     if slope <= 0:
         raise ValueError(f"fitted gain {slope:.3g} is not positive: the codes fall as the input rises")
     reference = transfer(inputs).astype(float)
     ideal_slope, ideal_offset = np.polyfit(inputs, reference, 1)
     gain0 = slope / ideal_slope
-    offset0 = (np.polyfit(inputs, codes, 1)[1] - ideal_offset) / ideal_slope
+    offset0 = (intercept - ideal_offset) / ideal_slope
     gains = gain0 * (1 + np.linspace(-GAIN_SPAN, GAIN_SPAN, STEPS))
     offsets = offset0 + np.linspace(-OFFSET_SPAN, OFFSET_SPAN, STEPS)
     grid_gain, grid_offset = np.meshgrid(gains, offsets, indexing="ij")
     scaled = grid_gain[..., None] * inputs + grid_offset[..., None]
     error = transfer(scaled.ravel()).reshape(scaled.shape) - codes
     best = np.unravel_index(np.argmin(np.sum(error**2, axis=-1) + 1e-6 * np.max(np.abs(error), axis=-1)), grid_gain.shape)
-    return float(np.max(np.abs(error[best])) / grid_gain[best])
+    return float(grid_gain[best]), float(grid_offset[best]), float(np.max(np.abs(error[best])) / grid_gain[best])
+
+
+def residual_lsb(inputs, codes, transfer=None):
+    """Largest residual of the codes, in LSB of 1.17 mV referred to the input, after the fit."""
+    return fitted(inputs, codes, transfer)[2]
+
+
+def gain(inputs, codes, transfer=None):
+    """Fitted gain of the codes against the ideal transfer."""
+    return fitted(inputs, codes, transfer)[0]

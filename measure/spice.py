@@ -17,18 +17,18 @@ def figures(text):
     return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
 
 
-def run(deck, folder, minutes=110):
-    """Run one deck in batch mode in folder and return its figures; any ngspice failure raises."""
+def run(deck, folder):
+    """Run one deck in batch mode in folder and return its figures; any ngspice failure raises.
+
+    There is no time-out here: signoff bounds every bench's run.
+    """
     log = folder / (deck.stem + ".log")
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         with LOCK:
             RUNNING.add(process)
         try:
-            returncode = process.wait(timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            raise RuntimeError(f"ngspice had not finished {deck} after {minutes} minutes")
+            returncode = process.wait()
         finally:
             with LOCK:
                 RUNNING.discard(process)

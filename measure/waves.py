@@ -65,3 +65,17 @@ def integral(time, value, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     samples = np.interp(grid, time, value)
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2)
+
+
+def settled_from(instants, values, tolerance):
+    """First instant from which every later sample stays within tolerance of the last, relative to it."""
+    instants, values = _checked(instants, values)
+    final = values[-1]
+    if final == 0:
+        raise ValueError("the final value is zero, so a relative band has no width")
+    outside = np.flatnonzero(np.abs(values - final) > tolerance * abs(final))
+    if not len(outside):
+        return float(instants[0])
+    if outside[-1] >= len(values) - 2:
+        raise ValueError("the waveform had not settled by its last two samples")
+    return float(instants[outside[-1] + 1])

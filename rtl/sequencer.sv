@@ -18,7 +18,6 @@ module sequencer (
     output logic       pd_n,
     output logic       run,
     output logic       rst,
-    output logic       clk_run,
     output logic [9:0] code,
     output logic       valid,
     output logic       repeat_flag
@@ -153,14 +152,13 @@ module sequencer (
     end
   end
 
-  // phase clock gate, enable changes only while clk is low
+  // phase clock enable, changes only while clk is low so the phase generator's gate never cuts a pulse
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
       clock_enable <= 1'b0;
     else
       clock_enable <= converting;
   end
-  assign clk_run = clk & clock_enable;
 
   // modulator count, falling edge
   always_ff @(negedge clk or negedge rst_n) begin
@@ -184,6 +182,6 @@ module sequencer (
   assign det_en_r = enable_r & !half_decide;
   assign det_en_s = enable_s & !half_decide;
   assign pd_n     = converting;
-  assign run      = converting;
+  assign run      = clock_enable;
 
 endmodule

@@ -1,7 +1,7 @@
 // d_cosim wrapper: vlnggen reorders ports, so every signal rides in one input and one output vector
 module sequencer_cosim (
     input  logic [6:0]  ports_in,
-    output logic [24:0] ports_out
+    output logic [23:0] ports_out
 );
 
   sequencer core (
@@ -26,8 +26,7 @@ module sequencer_cosim (
       .rst        (ports_out[11]),
       .code       (ports_out[21:12]),
       .valid      (ports_out[22]),
-      .repeat_flag(ports_out[23]),
-      .clk_run    (ports_out[24])
+      .repeat_flag(ports_out[23])
   );
 
 endmodule

@@ -8,7 +8,7 @@ module sequencer_rows_tb;
   logic q = 1'b0;
   logic rise = 1'b0;
   logic fall = 1'b0;
-  logic shr, shs, det_en_r, det_en_s, az, thp, thn, sr, sf, pd_n, run, rst, clk_run, valid, repeat_flag;
+  logic shr, shs, det_en_r, det_en_s, az, thp, thn, sr, sf, pd_n, run, rst, valid, repeat_flag;
   logic [9:0] code;
   int failures = 0;
   int conversions = 0;

@@ -66,3 +66,17 @@ def test_falling_codes_fail():
 def test_garbled_input_fails(inputs, codes):
     with pytest.raises(ValueError):
         fit.residual_lsb(inputs, codes)
+
+
+@pytest.mark.parametrize("factor", [0.9, 1.04])
+def test_gain_known_answer(factor):
+    assert fit.gain(FIVE, loop.ideal_codes(factor * FIVE)) == pytest.approx(factor, rel=0.005)
+
+
+def test_gain_of_a_halved_transfer():
+    assert fit.gain(FIVE, staircase(0.5 * FIVE), staircase) == pytest.approx(0.5, rel=0.01)
+
+
+def test_gain_of_garbled_codes_fails():
+    with pytest.raises(ValueError):
+        fit.gain(FIVE, [1, 2, 3])

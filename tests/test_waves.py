@@ -62,3 +62,35 @@ def test_garbled_waveforms_fail(time, value):
 def test_window_outside_fails():
     with pytest.raises(ValueError):
         waves.integral(TIME, TIME, 0.0, 1e-6)
+
+
+def test_settled_from_a_first_order_rise():
+    instants = np.arange(100) * 100e-9
+    values = 10e-6 * (1 - np.exp(-instants / 200e-9))
+    # 1 % band reached after ln(100) time constants, the next sample on
+    expected = instants[np.flatnonzero(np.exp(-instants / 200e-9) > 0.01)[-1] + 1]
+    assert waves.settled_from(instants, values, 0.01) == pytest.approx(expected)
+
+
+def test_settled_from_sees_a_late_excursion_and_a_falling_line():
+    instants = np.arange(50) * 1.0
+    values = np.full(50, 0.5)
+    values[30] = 0.6
+    assert waves.settled_from(instants, values, 0.01) == 31.0
+    values = np.full(50, -0.5)
+    values[:10] = -0.8
+    assert waves.settled_from(instants, values, 0.01) == 10.0
+
+
+def test_settled_from_fails_on_an_unsettled_or_garbled_line():
+    instants = np.arange(20) * 1.0
+    with pytest.raises(ValueError, match="settled"):
+        waves.settled_from(instants, np.linspace(1, 2, 20), 0.01)
+    with pytest.raises(ValueError):
+        waves.settled_from(instants, np.zeros(20), 0.01)
+    with pytest.raises(ValueError):
+        waves.settled_from(instants, np.ones(19), 0.01)
+    values = np.ones(20)
+    values[3] = np.nan
+    with pytest.raises(ValueError):
+        waves.settled_from(instants, values, 0.01)
