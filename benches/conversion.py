@@ -22,7 +22,8 @@ RELEASE = 1.5e-6
 VCOLUMN_BIAS = 1.1
 LANDING = 5e-3
 AIM = 1e-3
-PASSES = 3
+PASSES = 4
+NUDGE = 0.01
 FIRST_COUNTED = 21
 LAST_COUNTED = 116
 SETTLED = 0.01
@@ -134,19 +135,24 @@ def row_levels(point, drains, name):
 
 
 def drains_for(point, inputs):
-    """Drain pairs whose row puts each input within LANDING of its value on the column."""
+    """Drain pairs whose row puts each input within AIM of its value on the column.
+
+    Each pass simulates every pair with each drain nudged by NUDGE as well, and takes a Newton
+    step on the two levels, because the transfer couples the signal level to the reset drain.
+    """
     mapping = follower_map(point)
-    targets = [(VCM + u / 2, VCM - u / 2) for u in inputs]
-    drains = [(drain_for(r, mapping), drain_for(s, mapping)) for r, s in targets]
-    slope = np.gradient(mapping[0], mapping[1])
+    targets = np.array([(VCM + u / 2, VCM - u / 2) for u in inputs])
+    drains = np.array([(drain_for(r, mapping), drain_for(s, mapping)) for r, s in targets])
     for attempt in range(PASSES):
-        levels = row_levels(point, drains, f"levels{attempt}")
-        errors = [(r - tr, s - ts) for (r, s), (tr, ts) in zip(levels, targets)]
-        if all(abs(er - es) <= AIM and max(abs(er), abs(es)) <= LANDING for er, es in errors):
-            return drains
-        drains = [(dr - float(np.interp(tr, mapping[1], slope)) * er, ds - float(np.interp(ts, mapping[1], slope)) * es)
-                  for (dr, ds), (tr, ts), (er, es) in zip(drains, targets, errors)]
-    raise RuntimeError(f"pixel levels still miss their targets after {PASSES} passes: {errors}")
+        trials = [pair + shift for pair in drains for shift in ((0, 0), (NUDGE, 0), (0, NUDGE))]
+        levels = np.array(row_levels(point, trials, f"levels{attempt}")).reshape(len(inputs), 3, 2)
+        errors = levels[:, 0] - targets
+        if np.all(np.abs(errors[:, 0] - errors[:, 1]) <= AIM) and np.all(np.abs(errors) <= LANDING):
+            return [tuple(pair) for pair in drains]
+        for k in range(len(inputs)):
+            jacobian = (levels[k, 1:] - levels[k, 0]).T / NUDGE
+            drains[k] -= np.linalg.solve(jacobian, errors[k])
+    raise RuntimeError(f"pixel levels still miss their targets after {PASSES} passes: {errors.tolist()}")
 
 
 def deck_text(point, drains, reltol):
