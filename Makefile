@@ -23,8 +23,10 @@ signoff: cosim
 
 test: pytest signoff
 
+INPUT ?= 0.27
+
 convert: cosim
-	signoff sim signoff/helder.toml conversion --corner tt
+	CONVERSION_INPUTS="$(INPUT)" signoff sim signoff/helder.toml conversion --corner tt
 
 clean:
 	rm -rf build

@@ -17,12 +17,12 @@ VCM = 0.55
 PERIOD = 100e-9
 EDGE = 50.5e-9
 ROW_START = 20
+ROW_CYCLES = 120
 RAMP = 1e-6
 RELEASE = 1.5e-6
 VCOLUMN_BIAS = 1.1
 LANDING = 5e-3
-AIM = 1e-3
-PASSES = 4
+PASSES = 2
 NUDGE = 0.01
 FIRST_COUNTED = 21
 LAST_COUNTED = 116
@@ -35,8 +35,8 @@ WAKE_LINES = {
 }
 
 
-def rising(k):
-    return EDGE + (ROW_START + k) * PERIOD
+def rising(k, row=0):
+    return EDGE + (ROW_START + row * ROW_CYCLES + k) * PERIOD
 
 
 def write_column(point):
@@ -58,24 +58,39 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.4e} {v:.5g}" for t, v in points) + ")"
 
 
-def pulse(level, start, stop):
-    return pwl([(0.0, 0.0), (start, 0.0), (start + 1e-9, level), (stop, level), (stop + 1e-9, 0.0)])
+def pulses(level, windows):
+    wave = [(0.0, 0.0)]
+    for start, stop in windows:
+        wave += [(start, 0.0), (start + 1e-9, level), (stop, level), (stop + 1e-9, 0.0)]
+    return pwl(wave)
 
 
-def pixel_lines(point):
-    """Supplies and the pixel's own controls for one row that starts at cycle 0."""
+def steps(levels):
+    """A level a row, each changing four cycles ahead of its row."""
+    wave = [(0.0, levels[0])]
+    for row, level in enumerate(levels[1:], start=1):
+        wave += [(rising(-4, row), wave[-1][1]), (rising(-4, row) + 1e-9, level)]
+    return pwl(wave)
+
+
+def pixel_lines(point, rows=1):
+    """Supplies and the pixel's own controls for rows that start at cycle 0 of each."""
     vpix = point["vpix"]
     return [
         f"vpix vpix 0 pwl(0 0 {RAMP:g} {{vpix}})",
-        f"vrstpx rst_px 0 {pulse(vpix, rising(-3) + 5e-9, rising(-1) - 5e-9)}",
-        f"vpdset pdset 0 {pulse(vpix, rising(0) + 5e-9, rising(4) - 5e-9)}",
-        f"vtx tx 0 {pulse(vpix, rising(4) + 5e-9, rising(6) - 5e-9)}",
+        f"vrstpx rst_px 0 {pulses(vpix, [(rising(-3, n) + 5e-9, rising(-1, n) - 5e-9) for n in range(rows)])}",
+        f"vpdset pdset 0 {pulses(vpix, [(rising(0, n) + 5e-9, rising(4, n) - 5e-9) for n in range(rows)])}",
+        f"vtx tx 0 {pulses(vpix, [(rising(4, n) + 5e-9, rising(6, n) - 5e-9) for n in range(rows)])}",
     ]
 
 
 # the holds take the column level at the opening of shr (cycle 4) and of shs (half a cycle into 12)
-RESET_AT = rising(4) - 2e-9
-SIGNAL_AT = rising(12) + PERIOD / 2 - 2e-9
+def reset_at(row=0):
+    return rising(4, row) - 2e-9
+
+
+def signal_at(row=0):
+    return rising(12, row) + PERIOD / 2 - 2e-9
 
 
 def follower_map(point):
@@ -114,17 +129,33 @@ def drain_for(level, mapping):
 
 
 def row_levels(point, drains, name):
-    """Reset and signal levels on the column as the holds take them, one pixel a drain pair."""
+    """Reset and signal levels on the column as the holds take them, one pixel a drain pair.
+
+    Each pixel drives its own holds through its own drivers, switched as the sequencer switches
+    them, because the charge that the holds draw from a discharged state moves the levels by
+    tens of millivolts.
+    """
     folder = point["dir"] / "pixel"
     deck = folder / f"{name}.sp"
-    lines = ["pixel levels in the row's own timing", common(point), *pixel_lines(point)]
+    vdd = point["vdd"]
+    lines = [
+        "pixel levels in the row's own timing",
+        common(point),
+        ".option rshunt=1e12",
+        *pixel_lines(point),
+        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        f"vshr shr_in 0 {pulses(vdd, [(rising(0), rising(4))])}",
+        f"vshs shs_in 0 {pulses(vdd, [(rising(6), rising(12) + PERIOD / 2)])}",
+    ]
     for k, (reset, diode) in enumerate(drains):
         lines += [f"vrd{k} vrd{k} 0 {reset:.6f}", f"vpd{k} vpd{k} 0 {diode:.6f}",
-                  f"xpix{k} vpix 0 vrd{k} vpd{k} rst_px tx pdset vbcol col{k} pixel", f"rleak{k} col{k} 0 1e12"]
-    lines += [".control", f"tran 10n {SIGNAL_AT + 10e-9:.4e} uic"]
+                  f"xpix{k} vpix 0 vrd{k} vpd{k} rst_px tx pdset vbcol col{k} pixel",
+                  f"xdshr{k} vdd 0 shr_in shr{k} driver", f"xdshs{k} vdd 0 shs_in shs{k} driver",
+                  f"xholds{k} vdd 0 col{k} shr{k} shs{k} hr{k} hs{k} holds"]
+    lines += [".control", f"tran 10n {signal_at() + 10e-9:.4e} uic"]
     for k in range(len(drains)):
-        lines += [f"meas tran reset{k} find v(col{k}) at={RESET_AT:.4e}",
-                  f"meas tran signal{k} find v(col{k}) at={SIGNAL_AT:.4e}"]
+        lines += [f"meas tran reset{k} find v(col{k}) at={reset_at():.4e}",
+                  f"meas tran signal{k} find v(col{k}) at={signal_at():.4e}"]
     lines += [".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     values = spice.run(deck, folder)
@@ -135,33 +166,64 @@ def row_levels(point, drains, name):
 
 
 def drains_for(point, inputs):
-    """Drain pairs whose row puts each input within AIM of its value on the column.
+    """First drain pairs for the inputs, with the levels' slopes against both drains.
 
-    Each pass simulates every pair with each drain nudged by NUDGE as well, and takes a Newton
-    step on the two levels, because the transfer couples the signal level to the reset drain.
+    Two Newton passes on a deck of pixels and holds alone; the column's own first cycles then
+    correct the result, because the floating diffusion's level shifts by millivolts with the
+    time steps that the rest of a deck forces.
     """
     mapping = follower_map(point)
     targets = np.array([(VCM + u / 2, VCM - u / 2) for u in inputs])
     drains = np.array([(drain_for(r, mapping), drain_for(s, mapping)) for r, s in targets])
+    shifts = np.array([(0, 0), (NUDGE, 0), (0, NUDGE)])
     for attempt in range(PASSES):
-        trials = [pair + shift for pair in drains for shift in ((0, 0), (NUDGE, 0), (0, NUDGE))]
+        trials = [pair + shift for pair in drains for shift in shifts]
         levels = np.array(row_levels(point, trials, f"levels{attempt}")).reshape(len(inputs), 3, 2)
-        errors = levels[:, 0] - targets
-        if np.all(np.abs(errors[:, 0] - errors[:, 1]) <= AIM) and np.all(np.abs(errors) <= LANDING):
-            return [tuple(pair) for pair in drains]
-        for k in range(len(inputs)):
-            jacobian = (levels[k, 1:] - levels[k, 0]).T / NUDGE
-            drains[k] -= np.linalg.solve(jacobian, errors[k])
-    raise RuntimeError(f"pixel levels still miss their targets after {PASSES} passes: {errors.tolist()}")
+        slopes = [(levels[k, 1:] - levels[k, 0]).T / NUDGE for k in range(len(inputs))]
+        drains = np.array([pair - np.linalg.solve(slope, level[0] - target)
+                           for pair, slope, level, target in zip(drains, slopes, levels, targets)])
+    return [(tuple(pair), slope) for pair, slope in zip(drains, slopes)]
 
 
-def deck_text(point, drains, reltol):
+def corrected(point, folder, u, drains, slope, reltol):
+    """Drains moved by what the column's own first 13 cycles show, with the same time steps.
+
+    tstep alone caps the step in both decks, so the full run repeats these cycles exactly.
+    """
+    folder.mkdir(exist_ok=True)
+    deck = folder / "landing.sp"
+    deck.write_text(deck_text(point, [(drains, False)], reltol, stop=rising(13)))
+    values = spice.run(deck, folder)
+    try:
+        levels = np.array([values["col_reset"], values["col_signal"]])
+    except KeyError as missing:
+        raise RuntimeError(f"input {u:+.2f} V: the landing run printed no {missing}")
+    target = np.array([VCM + u / 2, VCM - u / 2])
+    return tuple(np.array(drains) - np.linalg.solve(slope, levels - target))
+
+
+def deck_text(point, rows, reltol=None, stop=None):
+    """Deck of the column converting rows of (drain pair, force), the last row judged.
+
+    A deck given an earlier stop only reads the last row's input.
+    """
     vdd = point["vdd"]
-    reset, diode = drains
-    strobe = pulse(vdd, rising(0) - 50e-9, rising(0) + 40e-9)
-    stop = rising(LAST_COUNTED + 2)
+    last = len(rows) - 1
+    landing = stop is not None
+    strobes = pulses(vdd, [(rising(0, n) - 50e-9, rising(0, n) + 40e-9) for n in range(len(rows))])
+    forces = pulses(vdd, [(rising(0, n) - 50e-9, rising(13, n)) for n, (_, force) in enumerate(rows) if force])
+    stop = rising(LAST_COUNTED + 2, last) if stop is None else stop
+    measures = [
+        f"meas tran t_pd when v(xcol.pd_n)={vdd / 2} rise=1 td={rising(11, last):.4e}",
+        f"meas tran t_phi1 when v(xcol.p1)={vdd / 2} rise=1 td={rising(FIRST_COUNTED, last) - 20e-9:.4e}",
+        f"meas tran isupply avg i(vdd) from={rising(FIRST_COUNTED, last):.4e} to={rising(LAST_COUNTED + 1, last):.4e}",
+        f"meas tran repeat_level find v(repeat) at={rising(20, last):.4e}",
+        * [f"meas tran row{n}_bit{k} find v(code{k}) at={rising(LAST_COUNTED + 2, n) - 1e-9:.4e}"
+           for n in range(len(rows)) for k in range(10)],
+        "wrdata wake.txt " + " ".join(WAKE_LINES.values()),
+    ]
     lines = [
-        "column conversion of one input on the first row after power-down release",
+        "column conversion on the rows after power-down release",
         common(point),
         f".include {point['dir'] / 'column.spice'}",
         * ([f".option reltol={reltol:g}"] if reltol else []),
@@ -176,11 +238,11 @@ def deck_text(point, drains, reltol):
         f"vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)",
         "rclk clks clk 50",
         f"vrstn rst_n 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 1e-9:g} {vdd})",
-        f"vrow row 0 {strobe}",
-        "vforce force 0 0",
-        *pixel_lines(point),
-        f"vrd vrd 0 {reset:.6f}",
-        f"vpd vpd 0 {diode:.6f}",
+        f"vrow row 0 {strobes}",
+        f"vforce force 0 {forces}",
+        *pixel_lines(point, len(rows)),
+        f"vrd vrd 0 {steps([pair[0] for pair, _ in rows])}",
+        f"vpd vpd 0 {steps([pair[1] for pair, _ in rows])}",
         "xpix vpix 0 vrd vpd rst_px tx pdset vbcol col pixel",
         "xcol vdd 0 col clk rst_n row force vcm vcmi vrefp vrefn vth",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid repeat column",
@@ -188,21 +250,18 @@ def deck_text(point, drains, reltol):
         "save v(col) v(valid) v(repeat) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)"
         " v(code7) v(code8) v(code9) v(xcol.pd_n) v(xcol.p1) i(vdd) " + " ".join(WAKE_LINES.values()),
         f"tran 10n {stop:.4e} uic",
-        f"meas tran col_reset find v(col) at={RESET_AT:.4e}",
-        f"meas tran col_signal find v(col) at={SIGNAL_AT:.4e}",
-        f"meas tran t_pd when v(xcol.pd_n)={vdd / 2} rise=1 td={rising(11):.4e}",
-        f"meas tran t_phi1 when v(xcol.p1)={vdd / 2} rise=1 td={rising(FIRST_COUNTED) - 20e-9:.4e}",
-        f"meas tran isupply avg i(vdd) from={rising(FIRST_COUNTED):.4e} to={rising(LAST_COUNTED + 1):.4e}",
-        f"meas tran repeat_level find v(repeat) at={rising(20):.4e}",
-        * [f"meas tran bit{k} find v(code{k}) at={rising(LAST_COUNTED + 2) - 1e-9:.4e}" for k in range(10)],
-        "wrdata wake.txt " + " ".join(WAKE_LINES.values()),
+        f"meas tran col_reset find v(col) at={reset_at(last):.4e}",
+        f"meas tran col_signal find v(col) at={signal_at(last):.4e}",
+        * [f"meas tran row{n}_reset find v(col) at={reset_at(n):.4e}\nmeas tran row{n}_signal find v(col) at={signal_at(n):.4e}"
+           for n in range(last) if not landing],
+        * ([] if landing else measures),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def settle_time(folder, t_pd):
+def settle_time(folder, t_pd, row):
     """Moment after t_pd from which the bias lines and both tail currents stay within 1 % of final.
 
     Each line is read once a cycle, 2 ns before the rising clock edge, where the switched
@@ -211,7 +270,7 @@ def settle_time(folder, t_pd):
     table = np.loadtxt(folder / "wake.txt", ndmin=2)
     if table.shape[1] != 2 * len(WAKE_LINES):
         raise RuntimeError(f"wake.txt has {table.shape[1]} columns, expected {2 * len(WAKE_LINES)}")
-    instants = np.array([rising(k) - 2e-9 for k in range(12, LAST_COUNTED + 1)])
+    instants = np.array([rising(k, row) - 2e-9 for k in range(12, LAST_COUNTED + 1)])
     latest = t_pd
     for column, name in enumerate(WAKE_LINES):
         values = np.interp(instants, table[:, 2 * column], table[:, 2 * column + 1])
@@ -219,28 +278,48 @@ def settle_time(folder, t_pd):
     return latest
 
 
-def convert(point, index, u, drains, reltol=None):
-    folder = point["dir"] / f"input{index}"
+def convert(point, folder, u, rows, reltol=None, landing=LANDING):
+    """Run the rows and return the last row's figures and every row's code; u is the last row's input.
+
+    With landing set, the last row's input must lie within it of u.
+    """
     folder.mkdir(exist_ok=True)
     deck = folder / "conversion.sp"
-    deck.write_text(deck_text(point, drains, reltol))
+    deck.write_text(deck_text(point, rows, reltol))
     values = spice.run(deck, folder)
     vdd = point["vdd"]
-    needed = ["col_reset", "col_signal", "t_pd", "t_phi1", "isupply", "repeat_level", *[f"bit{k}" for k in range(10)]]
+    last = len(rows) - 1
+    needed = ["col_reset", "col_signal", "t_pd", "t_phi1", "isupply", "repeat_level",
+              *[f"row{n}_bit{k}" for n in range(len(rows)) for k in range(10)],
+              *[f"row{n}_{level}" for n in range(last) for level in ("reset", "signal")]]
     missing = [name for name in needed if name not in values]
     if missing:
         raise RuntimeError(f"input {u:+.2f} V: ngspice printed no {', '.join(missing)}")
     sampled = values["col_reset"] - values["col_signal"]
-    if abs(sampled - u) > LANDING:
-        raise RuntimeError(f"input {u:+.2f} V landed at {sampled:+.4f} V on the column, over {LANDING * 1e3:g} mV off")
-    awake = max(values["t_phi1"], settle_time(folder, values["t_pd"]))
+    if landing is not None and abs(sampled - u) > landing:
+        raise RuntimeError(f"input {u:+.2f} V landed at {sampled:+.4f} V on the column, over {landing * 1e3:g} mV off")
+    awake = max(values["t_phi1"], settle_time(folder, values["t_pd"], last))
+    codes = [sum(1 << k for k in range(10) if values[f"row{n}_bit{k}"] > vdd / 2) for n in range(len(rows))]
+    inputs = [values[f"row{n}_reset"] - values[f"row{n}_signal"] for n in range(last)] + [sampled]
     return {
         "u": sampled,
-        "code": sum(1 << k for k in range(10) if values[f"bit{k}"] > vdd / 2),
+        "code": codes[-1],
+        "codes": codes,
+        "inputs": inputs,
         "converted": values["repeat_level"] < vdd / 2,
         "wake_ns": (awake - values["t_pd"]) * 1e9,
         "iactive_ua": -values["isupply"] * 1e6,
     }
+
+
+def run_all(jobs):
+    """Run (function, arguments...) jobs side by side; one failure ends the others."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(*job) for job in jobs]
+        done, _ = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        if any(future.exception() for future in done):
+            spice.stop_all()
+        return [future.result() for future in futures]
 
 
 def chosen_inputs():
@@ -253,13 +332,14 @@ def main():
     inputs = chosen_inputs()
     reltol = float(os.environ["CONVERSION_RELTOL"]) if os.environ.get("CONVERSION_RELTOL") else None
     write_column(point)
-    drains = drains_for(point, inputs)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(inputs)) as pool:
-        futures = [pool.submit(convert, point, index, u, pair, reltol) for index, (u, pair) in enumerate(zip(inputs, drains))]
-        done, _ = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
-        if any(future.exception() for future in done):
-            spice.stop_all()
-        results = [future.result() for future in futures]
+    first = drains_for(point, inputs)
+
+    def landed(k, u):
+        folder = point["dir"] / f"input{k}"
+        pair = corrected(point, folder, u, *first[k], reltol)
+        return convert(point, folder, u, [(pair, False)], reltol)
+
+    results = run_all([(landed, k, u) for k, u in enumerate(inputs)])
     for k, result in enumerate(results):
         print(f"input{k}_v = {result['u']:.6f}")
         print(f"code{k} = {result['code']}")
