@@ -185,14 +185,14 @@ def drains_for(point, inputs):
     return [(tuple(pair), slope) for pair, slope in zip(drains, slopes)]
 
 
-def corrected(point, folder, u, drains, slope, reltol):
+def corrected(point, folder, u, drains, slope):
     """Drains moved by what the column's own first 13 cycles show, with the same time steps.
 
     tstep alone caps the step in both decks, so the full run repeats these cycles exactly.
     """
     folder.mkdir(exist_ok=True)
     deck = folder / "landing.sp"
-    deck.write_text(deck_text(point, [(drains, False)], reltol, stop=rising(13)))
+    deck.write_text(deck_text(point, [(drains, False)], stop=rising(13)))
     values = spice.run(deck, folder)
     try:
         levels = np.array([values["col_reset"], values["col_signal"]])
@@ -202,7 +202,7 @@ def corrected(point, folder, u, drains, slope, reltol):
     return tuple(np.array(drains) - np.linalg.solve(slope, levels - target))
 
 
-def deck_text(point, rows, reltol=None, stop=None):
+def deck_text(point, rows, stop=None):
     """Deck of the column converting rows of (drain pair, force), the last row judged.
 
     A deck given an earlier stop only reads the last row's input.
@@ -226,7 +226,6 @@ def deck_text(point, rows, reltol=None, stop=None):
         "column conversion on the rows after power-down release",
         common(point),
         f".include {point['dir'] / 'column.spice'}",
-        * ([f".option reltol={reltol:g}"] if reltol else []),
         "* the powered-down detector floats by design; 1 TOhm to ground on every node keeps the",
         "* solver from losing them, and leaks about 1 pA a node, below the holds' own leakage",
         ".option rshunt=1e12",
@@ -278,14 +277,14 @@ def settle_time(folder, t_pd, row):
     return latest
 
 
-def convert(point, folder, u, rows, reltol=None, landing=LANDING):
+def convert(point, folder, u, rows, landing=LANDING):
     """Run the rows and return the last row's figures and every row's code; u is the last row's input.
 
     With landing set, the last row's input must lie within it of u.
     """
     folder.mkdir(exist_ok=True)
     deck = folder / "conversion.sp"
-    deck.write_text(deck_text(point, rows, reltol))
+    deck.write_text(deck_text(point, rows))
     values = spice.run(deck, folder)
     vdd = point["vdd"]
     last = len(rows) - 1
@@ -330,14 +329,13 @@ def chosen_inputs():
 def main():
     point = spice.point("conversion", ("vdd", "vpix"))
     inputs = chosen_inputs()
-    reltol = float(os.environ["CONVERSION_RELTOL"]) if os.environ.get("CONVERSION_RELTOL") else None
     write_column(point)
     first = drains_for(point, inputs)
 
     def landed(k, u):
         folder = point["dir"] / f"input{k}"
-        pair = corrected(point, folder, u, *first[k], reltol)
-        return convert(point, folder, u, [(pair, False)], reltol)
+        pair = corrected(point, folder, u, *first[k])
+        return convert(point, folder, u, [(pair, False)])
 
     results = run_all([(landed, k, u) for k, u in enumerate(inputs)])
     for k, result in enumerate(results):

@@ -3,7 +3,7 @@
 
 * sequencer
 .model sequencer_lib d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so"
-.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
 abridge_in [clk rst_n row force q rise fall] [dclk drst_n drow dforce dq drise dfall] to_logic
 aseq [dfall drise dq dforce drow drst_n dclk]

@@ -107,13 +107,96 @@ Conversion stops at a fixed instant
 -----------------------------------
 
 Symptom
-  With the first row at +0.6 V, the conversion stops with a time step too small at 9.56 us at
+  With the first row at +0.6 V, the conversion stopped with a time step too small at 9.56 us at
   ff_hot (first row) and at 16.55 us at tt for the -0.54 V input (second row). The -0.27 V input
   at tt stopped at 22.55 us.
 
 Cause
-  Not found yet. The stops come at the same instant on every run, with itl4 = 100 too, so they
-  point at a circuit state rather than at the solver's tolerances.
+  The first note blamed a circuit state because the stops came at the same instant on every
+  run. That argument is void, since ngspice is deterministic. The rerun recorded in the Design
+  review of the architecture plan (section Review of the first landing, L6) saved every node from 16.3 us and went through the
+  stop. It places the stop 0.2 ns into the 0.5 ns ramp that the dac_bridge put on the gated
+  phase clock (lclk_run), 1 ns after the clock's rising edge, with every node inside the rails
+  except the boost bottom plates of int1's input samplers (-0.26 V) and the quantizer's
+  SR-latch node na (1.39 V). It is a solver failure at a bridge edge that depends on the step
+  sequence, and the per-cycle phase clock put such an edge in every converting cycle.
 
 Fix
-  None yet. The conversion rows stay on the open list.
+  The phase clock no longer passes through a bridge. The phase generator takes the column's
+  analog clock through a transistor driver and gates it in a NAND with run, which the sequencer
+  changes only while clk is low (blocks/phases.spice). The bridges now switch on control edges
+  a few times a row, and on q.
+
+Inputs off their nominal values
+-------------------------------
+
+Symptom
+  The five inputs landed at -0.456 to +0.475 V instead of -0.54 to +0.54 V, so the ends of the
+  transfer were not exercised.
+
+Cause
+  The bench mapped drain voltage to column level at DC with the reset switch on. In the row the
+  reset switch's release lowers the floating diffusion by about 130 mV, and the discharged holds
+  draw enough charge from the column line in the first row to move both levels by several
+  millivolts more.
+
+Fix
+  The bench first takes two Newton passes on a deck of pixels driving their own holds in the
+  row's timing, then runs the column itself for its first 13 cycles, which repeat the full run's
+  time steps exactly, and corrects the drains once more. The full run fails unless its input
+  lies within 5 mV of the nominal one.
+
+Floating diffusion and time steps
+---------------------------------
+
+Symptom
+  The same drain pair gave column levels up to 5 mV apart in a deck of 7 pixels and in a deck
+  of 21, and a single pixel moved by 2 to 4 mV between maximum steps of 1 ns, 0.2 ns and 0.05 ns
+  without converging.
+
+Cause
+  The 2 fF floating diffusion is pulled by the column line through the follower's gate when the
+  discharged holds connect, and its final level depends on how ngspice steps through that
+  transient.
+
+Fix
+  No bench pixel deck is trusted for the last millivolts. The column's own first cycles set the
+  input (see Inputs off their nominal values), and every code is judged against the input that
+  its own run sampled.
+
+Looser tolerances for speed
+---------------------------
+
+Symptom
+  With chgtol = 1e-13, abstol = 1e-10 and vntol = 1e-5 a conversion ran in a third of the time,
+  but the same drains converted to 693 with the input at 0.2606 V instead of 715 at 0.2707 V with
+  the kit's tolerances, 14 codes more than the input difference explains.
+
+Cause
+  Not run apart. The code moved by more than the input explains, which is enough to rule the
+  setting out.
+
+Fix
+  Not adopted. The conversion runs with the tolerances of the signoff header (reltol = 1e-4).
+
+Time step too small at logic events
+-----------------------------------
+
+Symptom
+  With the phase clock out of the bridges, conversions still stopped with a time step too small
+  at random instants (4.06, 5.46, 6.05 and 6.36 us at tt on different inputs and settings), each
+  within a few nanoseconds of a clock edge or of a quantizer decision, and not at the same
+  instant when only the stop time of the deck changed.
+
+Cause
+  Each stop ended on a step of 1.25e-20 s, an eighth of the least step that ngspice allows, and
+  most named no node. d_cosim's source (read, not traced in a run) cuts the analog step at the
+  time of every input event, so an event just after an accepted time point forces a step near
+  that least size, where the large capacitors of the references leave the current check to
+  rounding (one stop named vcmi). The 10 ps delay of the input bridges put every event just
+  after the point at which its crossing was found.
+
+Fix
+  The input bridges use ngspice's default delay of 1 ns. The two decks that had stopped at 4.06
+  and 5.46 us then ran to the end, and the -0.54 V input gave the same code (102) with the input
+  thresholds at 0.3 and 0.7 of vdd and with a single threshold at half of vdd.
