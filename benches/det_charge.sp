@@ -1,11 +1,11 @@
-detector charge per row, event row then repeat row, and hold kick at the auto-zero
+detector charge per row, event and repeat rows, and the reset hold step at the auto-zero
 
-.param tc=100n trow=12u t0=1u
-.param hr0=0.28 hs0=0.45 step=0.05 big=0.57
+.param tc=100n trow=12u t0=2u tramp=1u
+.param hlo=0.25 hhi=0.85 hs0=0.45 step=0.05
 
-* supplies and references
-vdd vdd 0 {vdd}
-vdet vdet 0 {vdd}
+* supplies and references, ramped from a discharged circuit
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vdet vdet 0 pwl(0 0 {tramp} {vdd})
 vcm_src vcm_s 0 0.55
 rcm vcm_s vcm 100
 ccm vcm 0 100p
@@ -13,10 +13,10 @@ vth_src vth_s 0 0.63
 rth vth_s vth 100
 cth vth 0 100p
 
-* rows: A converts (reference), B converts (50 mV event), C repeats, D and E convert after a 0.57 V swing of hr
-vhr_src hr_s 0 pwl(0 {hr0} {t0+3*trow} {hr0} {t0+3*trow+1n} {hr0+big} {t0+4*trow} {hr0+big} {t0+4*trow+1n} {hr0})
+* rows: A first after power-up, B 50 mV event, C repeat, D and E full-scale rise and fall of hr
+vhr_src hr_s 0 pwl(0 {hlo} {t0+3*trow} {hlo} {t0+3*trow+1n} {hhi} {t0+4*trow} {hhi} {t0+4*trow+1n} {hlo})
 rhr hr_s hr_c 1k
-vhs_src hs_s 0 pwl(0 {hs0} {t0+trow+6*tc} {hs0} {t0+trow+6*tc+1n} {hs0-step})
+vhs_src hs_s 0 pwl(0 {hs0} {t0+trow} {hs0} {t0+trow+1n} {hs0-step})
 rhs hs_s hs_c 1k
 
 * hold stand-ins, 4 pF each
@@ -33,32 +33,25 @@ xp3 shr_b shr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xn4 shs_b shs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp4 shs_b shs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* start in the auto-zero, so the operating point is defined
-vshr0 shr_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
-vshs0 shs_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
-venr0 enr_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
-vens0 ens_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
-vaz0 az_0 0 pulse({vdd} 0 {t0-300n} 1n 1n 1 2)
-
 * row sequence, every row
-vshr shr_i shr_0 pulse(0 {vdd} {t0} 1n 1n {4*tc-1n} {trow} 5)
-vshs1 shs_a shs_0 pulse(0 {vdd} {t0+6*tc} 1n 1n {4*tc-1n} {trow} 5)
-venr1 enr_a enr_0 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 5)
+vshr shr_i 0 pulse(0 {vdd} {t0} 1n 1n {4*tc-1n} {trow} 5)
+vshs1 shs_a 0 pulse(0 {vdd} {t0+6*tc} 1n 1n {4*tc-1n} {trow} 5)
+venr1 enr_a 0 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 5)
 venr2 enr_b enr_a pulse(0 {vdd} {t0+10*tc} 1n 1n {2*tc-1n} {trow} 5)
-vens1 ens_a ens_0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 5)
+vens1 ens_a 0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 5)
 vthp thp_i 0 pulse(0 {vdd} {t0+10*tc} 1n 1n {tc-1n} {trow} 5)
 vsr sr_i 0 pulse(0 {vdd} {t0+10.5*tc} 1n 1n {0.5*tc-1n} {trow} 5)
 vthn thn_i 0 pulse(0 {vdd} {t0+11*tc} 1n 1n {tc-1n} {trow} 5)
 vsf sf_i 0 pulse(0 {vdd} {t0+11.5*tc} 1n 1n {0.5*tc-1n} {trow} 5)
 
-* converting rows add the auto-zero half cycle
-vshs2 shs_b2 shs_a pulse(0 {vdd} {t0+10*tc} 1n 1n {2.5*tc-1n} {trow} 2)
-vshs3 shs_i shs_b2 pulse(0 {vdd} {t0+3*trow+10*tc} 1n 1n {2.5*tc-1n} {trow} 2)
+* converting rows A, B, D and E add the auto-zero half cycle
+vshs2 shs_c shs_a pulse(0 {vdd} {t0+10*tc} 1n 1n {2.5*tc-1n} {trow} 2)
+vshs3 shs_i shs_c pulse(0 {vdd} {t0+3*trow+10*tc} 1n 1n {2.5*tc-1n} {trow} 2)
 venr3 enr_c enr_b pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 venr4 enr_i enr_c pulse(0 {vdd} {t0+3*trow+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 vens2 ens_b ens_a pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 vens3 ens_i ens_b pulse(0 {vdd} {t0+3*trow+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
-vaz1 az_a az_0 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
+vaz1 az_a 0 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 vaz2 az_i az_a pulse(0 {vdd} {t0+3*trow+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 
 * control drivers
@@ -82,19 +75,18 @@ xp6 fall_b fall vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 crise rise 0 5f
 cfall fall 0 5f
 
-.nodeset v(rise)=0 v(fall)=0 v(xdut.riseb)={vdd} v(xdut.fallb)={vdd} v(xdut.nb)=0.2 v(xdut.pd)={vdd-0.45}
-
 * a 10 TOhm shunt on every node keeps the floating summing and output nodes from stalling ngspice at power-up edges
 .options rshunt=1e13
 
 .control
+set num_threads=1
 save i(vdet) i(vdd) v(hr) v(hs) v(rise) v(fall)
-tran 200n 61u
+tran 200n 62u uic
 
 * charge of rows B and C
-meas tran q_event integ i(vdet) from=13u to=25u
-meas tran q_repeat integ i(vdet) from=25u to=37u
-meas tran q_drivers integ i(vdd) from=13u to=25u
+meas tran q_event integ i(vdet) from=14u to=26u
+meas tran q_repeat integ i(vdet) from=26u to=38u
+meas tran q_drivers integ i(vdd) from=14u to=26u
 let qe = -q_event*1e12
 let qr = -q_repeat*1e12
 let q = qe
@@ -107,26 +99,39 @@ echo "q_pc = $&q"
 let qd = -q_drivers*1e12
 echo "q_drivers_pc = $&qd"
 
-* flags, sampled where the sequencer samples them
-meas tran rise_b find v(rise) at=14.1u
-meas tran rise_c find v(rise) at=26.1u
-meas tran fall_c find v(fall) at=26.2u
-let flag_event = rise_b gt 0.5
+* flags, sampled where the sequencer samples them; the full-scale rows must be flagged as well
+meas tran rise_b find v(rise) at=15.1u
+meas tran rise_c find v(rise) at=27.1u
+meas tran fall_c find v(fall) at=27.2u
+meas tran rise_d find v(rise) at=39.1u
+meas tran fall_e find v(fall) at=51.2u
+let flag_event = (rise_b gt 0.5) and (rise_d gt 0.5) and (fall_e gt 0.5)
 let flag_repeat = (rise_c lt 0.5) and (fall_c lt 0.5)
 echo "flag_event = $&flag_event"
 echo "flag_repeat = $&flag_repeat"
 
-* hold kick, from before the rows' comparison to after the auto-zero
-meas tran hr_d0 find v(hr) at=37.998u
-meas tran hr_d1 find v(hr) at=38.3u
-meas tran hr_e0 find v(hr) at=49.998u
-meas tran hr_e1 find v(hr) at=50.3u
+* reset hold step, from just after the hold opens to just after the auto-zero
+meas tran hr_a0 find v(hr) at=2.45u
+meas tran hr_a1 find v(hr) at=3.3u
+meas tran hr_b0 find v(hr) at=14.45u
+meas tran hr_b1 find v(hr) at=15.3u
+meas tran hr_d0 find v(hr) at=38.45u
+meas tran hr_d1 find v(hr) at=39.3u
+meas tran hr_e0 find v(hr) at=50.45u
+meas tran hr_e1 find v(hr) at=51.3u
+let kick_a = abs(hr_a1 - hr_a0)*1e3
+let kick_b = abs(hr_b1 - hr_b0)*1e3
 let kick_d = abs(hr_d1 - hr_d0)*1e3
 let kick_e = abs(hr_e1 - hr_e0)*1e3
-let kick = kick_d
-if kick_e > kick_d
+let kick = kick_a
+if kick_d > kick
+  let kick = kick_d
+end
+if kick_e > kick
   let kick = kick_e
 end
+echo "kick_first_mv = $&kick_a"
+echo "kick_equal_mv = $&kick_b"
 echo "kick_rise_mv = $&kick_d"
 echo "kick_fall_mv = $&kick_e"
 echo "kick_hr_mv = $&kick"

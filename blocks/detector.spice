@@ -35,6 +35,24 @@ xm19 thnb thn vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.2
 xm20 thnb thn nl7 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm132 nl7 thn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* reference sample enable, side r alone (cycle 3) while hr is still driven
+xe1 sdb det_en_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe2 sdb enb_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe3 sdb det_en_r nl14 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe4 nl14 enb_s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe5 sd sdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xe6 sd sdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cw60 sdb vss 1f  $ wire estimate
+cw61 sd vss 1f  $ wire estimate
+xes1 csb det_en_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xes2 csb enb_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xes3 csb det_en_s nl15 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xes4 nl15 enb_r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xes5 cs csb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xes6 cs csb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cw65 csb vss 1f  $ wire estimate
+cw66 cs vss 1f  $ wire estimate
+
 * beta multiplier, on while either side is on
 xm21 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ weak inversion, so the amplifier gm follows the resistor
 xm22 pdm nb ns vss sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u  $ four times xm21
@@ -68,11 +86,17 @@ xm33 br nb er vss sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.
 xm35 er end_r nl10 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm135 nl10 end_r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* detector copy of hr, sampled in cycle 3 and floating through the comparison and the auto-zero
+xsdn hr sd hdr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsdp hr sdb hdr vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc16 hdr vss cap_cmim w=16u l=16u  $ 0.4 pF, so the auto-zero step on hdr stays a fraction of the summing node's
+cw62 hdr vss 3f  $ wire estimate
+
 * differencer r
-xc10 hr xr cap_cmim w=3.65u l=3.65u  $ cin, four units of 20.6 fF
-xc11 hr xr cap_cmim w=3.65u l=3.65u
-xc12 hr xr cap_cmim w=3.65u l=3.65u
-xc13 hr xr cap_cmim w=3.65u l=3.65u
+xc10 hdr xr cap_cmim w=3.65u l=3.65u  $ cin, four units of 20.6 fF
+xc11 hdr xr cap_cmim w=3.65u l=3.65u
+xc12 hdr xr cap_cmim w=3.65u l=3.65u
+xc13 hdr xr cap_cmim w=3.65u l=3.65u
 xc14 outr xr cap_cmim w=3.65u l=3.65u  $ cf, one unit
 xc15 ctr xr cap_cmim w=3.65u l=3.65u  $ ct, one unit; a vth step of 80 mV trips at 20 mV
 xm36 ctr thnb vcmt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -97,6 +121,13 @@ cw14 br vss 1f  $ wire estimate
 cw15 er vss 1f  $ wire estimate
 cw16 mr vss 1f  $ wire estimate
 cw17 ctr vss 2f  $ wire estimate
+
+* clamps r, closed with the reference sample so that a large change leaves the amplifier linear
+xkur xr xr kor vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkdr kor kor xr vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xknr kor sd outr vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkpr kor sdb outr vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cw63 kor vss 1f  $ wire estimate
 
 * amplifier s
 xm50 as enb_s vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -131,6 +162,13 @@ cw19 bs vss 1f  $ wire estimate
 cw20 es vss 1f  $ wire estimate
 cw21 ms vss 1f  $ wire estimate
 cw22 cts vss 2f  $ wire estimate
+
+* clamps s, as side r in cycle 9
+xkus xs xs kos vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkds kos kos xs vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkns kos cs outs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkps kos csb outs vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cw68 kos vss 1f  $ wire estimate
 
 * rise latch
 xm70 tr sr tr2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ stacked tail leaks little between strobes
@@ -211,5 +249,7 @@ cw54 nr1 vss 0.5f  $ wire estimate
 cw55 nr2 vss 0.5f  $ wire estimate
 cw56 nf1 vss 0.5f  $ wire estimate
 cw57 nf2 vss 0.5f  $ wire estimate
+cw58 nl14 vss 0.5f  $ wire estimate
+cw59 nl15 vss 0.5f  $ wire estimate
 
 .ends detector
