@@ -21,6 +21,7 @@ xn2 hs_s 0 hs 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xp2 hs_s vdd hs vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 rdc1 hr_s hr 1G
 rdc2 hs_s hs 1G
+rdc3 hr_s xdut.hdr 1G
 
 * comparing state: both sides on, auto-zero open, steps and strobes low
 ven en_i 0 {vdd}

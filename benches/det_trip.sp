@@ -1,9 +1,9 @@
-detector trip points after 15 repeat rows, binary search in one transient
+detector trip points after 15 repeat rows, binary searches on either hold in one transient
 
 .param tc=100n trow=12u ttrial=1.5u t0=1u
 .param t1={t0+16*trow}
 .param hr0=0.50 hs0=0.35
-.param d0=20m s0=4m rate={1p*s0/(2*tc)}
+.param d0=20m s0=8m rate={1p*s0/(2*tc)} rounds=6 trials={4*rounds}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -15,23 +15,34 @@ vth_src vth_s 0 0.63
 rth vth_s vth 100
 cth vth 0 100p
 
-* search registers: each trial row moves its register by s0/2^k, down after a flag and up after none
-vgr gate_r 0 pulse(0 1 {t1+12.5*tc} 10n 10n {2*tc-10n} {2*ttrial} 4)
-vgf gate_f 0 pulse(0 1 {t1+ttrial+12.5*tc} 10n 10n {2*tc-10n} {2*ttrial} 4)
-brise 0 dr i = v(gate_r)*(v(rise) > 0.5 ? -1 : 1)*rate*pow(0.5, floor((time - t1)/(2*ttrial)))
-bfall 0 df i = v(gate_f)*(v(fall) > 0.5 ? -1 : 1)*rate*pow(0.5, floor((time - t1 - ttrial)/(2*ttrial)))
-cdr dr 0 1p
-cdf df 0 1p
-rdr dr 0 1e15
-rdf df 0 1e15
+* search registers, one for each hold and direction; each trial row moves its register by s0/2^k,
+* down after a flag and up after none
+vg1 gate1 0 pulse(0 1 {t1+12.5*tc} 10n 10n {2*tc-10n} {4*ttrial} {rounds})
+vg2 gate2 0 pulse(0 1 {t1+ttrial+12.5*tc} 10n 10n {2*tc-10n} {4*ttrial} {rounds})
+vg3 gate3 0 pulse(0 1 {t1+2*ttrial+12.5*tc} 10n 10n {2*tc-10n} {4*ttrial} {rounds})
+vg4 gate4 0 pulse(0 1 {t1+3*ttrial+12.5*tc} 10n 10n {2*tc-10n} {4*ttrial} {rounds})
+bsr 0 dsr i = v(gate1)*(v(rise) > 0.5 ? -1 : 1)*rate*pow(0.5, floor((time - t1)/(4*ttrial)))
+bsf 0 dsf i = v(gate2)*(v(fall) > 0.5 ? -1 : 1)*rate*pow(0.5, floor((time - t1 - ttrial)/(4*ttrial)))
+brr 0 drr i = v(gate3)*(v(rise) > 0.5 ? -1 : 1)*rate*pow(0.5, floor((time - t1 - 2*ttrial)/(4*ttrial)))
+brf 0 drf i = v(gate4)*(v(fall) > 0.5 ? -1 : 1)*rate*pow(0.5, floor((time - t1 - 3*ttrial)/(4*ttrial)))
+cdsr dsr 0 1p
+cdsf dsf 0 1p
+cdrr drr 0 1p
+cdrf drf 0 1p
+rdsr dsr 0 1e15
+rdsf dsf 0 1e15
+rdrr drr 0 1e15
+rdrf drf 0 1e15
 
-* trial selectors, one high on rise rows and one on fall rows
-vsel sel 0 pulse(0 1 {t1} 1n 1n {ttrial-1n} {2*ttrial} 4)
-vsel2 sel2 0 pulse(0 1 {t1+ttrial} 1n 1n {ttrial-1n} {2*ttrial} 4)
+* trial selectors: rise on hs, fall on hs, rise on hr, fall on hr
+vsel1 sel1 0 pulse(0 1 {t1} 1n 1n {ttrial-1n} {4*ttrial} {rounds})
+vsel2 sel2 0 pulse(0 1 {t1+ttrial} 1n 1n {ttrial-1n} {4*ttrial} {rounds})
+vsel3 sel3 0 pulse(0 1 {t1+2*ttrial} 1n 1n {ttrial-1n} {4*ttrial} {rounds})
+vsel4 sel4 0 pulse(0 1 {t1+3*ttrial} 1n 1n {ttrial-1n} {4*ttrial} {rounds})
 
 * pixel levels through 1 kOhm
-vhr_src hr_s 0 {hr0}
-bhs hs_s 0 v = hs0 - v(sel)*(d0 + v(dr)) + v(sel2)*(d0 + v(df))
+bhr hr_s 0 v = hr0 + v(sel3)*(d0 + v(drr)) - v(sel4)*(d0 + v(drf))
+bhs hs_s 0 v = hs0 - v(sel1)*(d0 + v(dsr)) + v(sel2)*(d0 + v(dsf))
 rhr hr_s hr_c 1k
 rhs hs_s hs_c 1k
 
@@ -64,15 +75,15 @@ vthn1 thn_1 0 pulse(0 {vdd} {t0+11*tc} 1n 1n {tc-1n} {trow} 16)
 vsf1 sf_1 0 pulse(0 {vdd} {t0+11.5*tc} 1n 1n {0.5*tc-1n} {trow} 16)
 
 * trial rows, repeat rows shortened to 15 cycles
-vshr2 shr_i shr_1 pulse(0 {vdd} {t1} 1n 1n {4*tc-1n} {ttrial} 8)
-vshs3 shs_i shs_2 pulse(0 {vdd} {t1+6*tc} 1n 1n {4*tc-1n} {ttrial} 8)
-venr4 enr_4 enr_3 pulse(0 {vdd} {t1+3*tc} 1n 1n {tc-1n} {ttrial} 8)
-venr5 enr_i enr_4 pulse(0 {vdd} {t1+10*tc} 1n 1n {2*tc-1n} {ttrial} 8)
-vens3 ens_i ens_2 pulse(0 {vdd} {t1+9*tc} 1n 1n {3*tc-1n} {ttrial} 8)
-vthp2 thp_i thp_1 pulse(0 {vdd} {t1+10*tc} 1n 1n {tc-1n} {ttrial} 8)
-vsr2 sr_i sr_1 pulse(0 {vdd} {t1+10.5*tc} 1n 1n {0.5*tc-1n} {ttrial} 8)
-vthn2 thn_i thn_1 pulse(0 {vdd} {t1+11*tc} 1n 1n {tc-1n} {ttrial} 8)
-vsf2 sf_i sf_1 pulse(0 {vdd} {t1+11.5*tc} 1n 1n {0.5*tc-1n} {ttrial} 8)
+vshr2 shr_i shr_1 pulse(0 {vdd} {t1} 1n 1n {4*tc-1n} {ttrial} {trials})
+vshs3 shs_i shs_2 pulse(0 {vdd} {t1+6*tc} 1n 1n {4*tc-1n} {ttrial} {trials})
+venr4 enr_4 enr_3 pulse(0 {vdd} {t1+3*tc} 1n 1n {tc-1n} {ttrial} {trials})
+venr5 enr_i enr_4 pulse(0 {vdd} {t1+10*tc} 1n 1n {2*tc-1n} {ttrial} {trials})
+vens3 ens_i ens_2 pulse(0 {vdd} {t1+9*tc} 1n 1n {3*tc-1n} {ttrial} {trials})
+vthp2 thp_i thp_1 pulse(0 {vdd} {t1+10*tc} 1n 1n {tc-1n} {ttrial} {trials})
+vsr2 sr_i sr_1 pulse(0 {vdd} {t1+10.5*tc} 1n 1n {0.5*tc-1n} {ttrial} {trials})
+vthn2 thn_i thn_1 pulse(0 {vdd} {t1+11*tc} 1n 1n {tc-1n} {ttrial} {trials})
+vsf2 sf_i sf_1 pulse(0 {vdd} {t1+11.5*tc} 1n 1n {0.5*tc-1n} {ttrial} {trials})
 
 * control drivers
 xd1 vdd 0 shr_i shr driver
@@ -101,16 +112,26 @@ cfall fall 0 5f
 .options rshunt=1e13
 
 .control
-save v(dr) v(df) v(rise) v(fall) v(xdut.outr) v(xdut.outs)
-tran 500n 205u
+set num_threads=1
+save v(dsr) v(dsf) v(drr) v(drf) v(rise) v(fall) v(xdut.outr) v(xdut.outs)
+tran 10n 229u
 
-* the last update ends 1.45 us into the final fall row
-meas tran dr_end find v(dr) at=204.99u
-meas tran df_end find v(df) at=204.99u
-let rise_mv = (0.02 + dr_end)*1e3
-let fall_mv = (0.02 + df_end)*1e3
+* the last update ends 1.45 us into the final row; a search that never turned back ends on a limit
+meas tran sr_end find v(dsr) at=228.99u
+meas tran sf_end find v(dsf) at=228.99u
+meas tran rr_end find v(drr) at=228.99u
+meas tran rf_end find v(drf) at=228.99u
+let rise_mv = (0.02 + sr_end)*1e3
+let fall_mv = (0.02 + sf_end)*1e3
+let rise_hr_mv = (0.02 + rr_end)*1e3
+let fall_hr_mv = (0.02 + rf_end)*1e3
 echo "rise_mv = $&rise_mv"
 echo "fall_mv = $&fall_mv"
+echo "rise_hr_mv = $&rise_hr_mv"
+echo "fall_hr_mv = $&fall_hr_mv"
+let reach = 0.008*(2 - 0.5^5) - 0.0002
+let search_ok = (abs(sr_end) lt reach) and (abs(sf_end) lt reach) and (abs(rr_end) lt reach) and (abs(rf_end) lt reach)
+echo "search_ok = $&search_ok"
 
 * no flag on the repeat rows, and the held difference drift from row 1 to row 15 at the rise strobe
 meas tran rise_rep max v(rise) from=14.1u to=192u

@@ -44,14 +44,6 @@ xe5 sd sdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u
 xe6 sd sdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 cw60 sdb vss 1f  $ wire estimate
 cw61 sd vss 1f  $ wire estimate
-xes1 csb det_en_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xes2 csb enb_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xes3 csb det_en_s nl15 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xes4 nl15 enb_r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xes5 cs csb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xes6 cs csb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-cw65 csb vss 1f  $ wire estimate
-cw66 cs vss 1f  $ wire estimate
 
 * beta multiplier, on while either side is on
 xm21 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ weak inversion, so the amplifier gm follows the resistor
@@ -87,9 +79,9 @@ xm35 er end_r nl10 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xm135 nl10 end_r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * detector copy of hr, sampled in cycle 3 and floating through the comparison and the auto-zero
-xsdn hr sd hdr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsdp hr sdb hdr vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc16 hdr vss cap_cmim w=16u l=16u  $ 0.4 pF, so the auto-zero step on hdr stays a fraction of the summing node's
+xsdn hr sd hdr vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ settles the 1.6 pF copy early in cycle 3, so hr recovers before its own switch opens
+xsdp hr sdb hdr vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc16 hdr vss cap_cmim w=32u l=32u  $ 1.6 pF, so the auto-zero step on hdr stays a twentieth of the summing node's
 cw62 hdr vss 3f  $ wire estimate
 
 * differencer r
@@ -122,12 +114,6 @@ cw15 er vss 1f  $ wire estimate
 cw16 mr vss 1f  $ wire estimate
 cw17 ctr vss 2f  $ wire estimate
 
-* clamps r, closed with the reference sample so that a large change leaves the amplifier linear
-xkur xr xr kor vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xkdr kor kor xr vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xknr kor sd outr vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkpr kor sdb outr vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-cw63 kor vss 1f  $ wire estimate
 
 * amplifier s
 xm50 as enb_s vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -163,12 +149,6 @@ cw20 es vss 1f  $ wire estimate
 cw21 ms vss 1f  $ wire estimate
 cw22 cts vss 2f  $ wire estimate
 
-* clamps s, as side r in cycle 9
-xkus xs xs kos vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xkds kos kos xs vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xkns kos cs outs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkps kos csb outs vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-cw68 kos vss 1f  $ wire estimate
 
 * rise latch
 xm70 tr sr tr2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ stacked tail leaks little between strobes
@@ -250,6 +230,5 @@ cw55 nr2 vss 0.5f  $ wire estimate
 cw56 nf1 vss 0.5f  $ wire estimate
 cw57 nf2 vss 0.5f  $ wire estimate
 cw58 nl14 vss 0.5f  $ wire estimate
-cw59 nl15 vss 0.5f  $ wire estimate
 
 .ends detector
