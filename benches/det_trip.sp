@@ -1,7 +1,7 @@
 detector trip points after 15 repeat rows, binary searches on either hold in one transient
 
 .param tc=100n trow=12u ttrial=1.5u t0=1u
-.param t1={t0+16*trow}
+.param t1={t0+17*trow}
 .param hr0=0.50 hs0=0.35
 .param d0=20m s0=8m rate={1p*s0/(2*tc)} rounds=6 trials={4*rounds}
 
@@ -59,20 +59,20 @@ venr0 enr_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
 vens0 ens_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
 vaz0 az_0 0 pulse({vdd} 0 {t0-300n} 1n 1n 1 2)
 
-* reference row and 15 repeat rows
-vshr1 shr_1 shr_0 pulse(0 {vdd} {t0} 1n 1n {4*tc-1n} {trow} 16)
-vshs1 shs_1 shs_0 pulse(0 {vdd} {t0+6*tc} 1n 1n {4*tc-1n} {trow} 16)
-vshs2 shs_2 shs_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2.5*tc-1n} {trow} 1)
-venr1 enr_1 enr_0 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 16)
-venr2 enr_2 enr_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2*tc-1n} {trow} 16)
-venr3 enr_3 enr_2 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 1)
-vens1 ens_1 ens_0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 16)
-vens2 ens_2 ens_1 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 1)
-vaz1 az_i az_0 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 1)
-vthp1 thp_1 0 pulse(0 {vdd} {t0+10*tc} 1n 1n {tc-1n} {trow} 16)
-vsr1 sr_1 0 pulse(0 {vdd} {t0+10.5*tc} 1n 1n {0.5*tc-1n} {trow} 16)
-vthn1 thn_1 0 pulse(0 {vdd} {t0+11*tc} 1n 1n {tc-1n} {trow} 16)
-vsf1 sf_1 0 pulse(0 {vdd} {t0+11.5*tc} 1n 1n {0.5*tc-1n} {trow} 16)
+* two converting rows, the first of which also settles the detector's copy of hr, then 15 repeat rows
+vshr1 shr_1 shr_0 pulse(0 {vdd} {t0} 1n 1n {4*tc-1n} {trow} 17)
+vshs1 shs_1 shs_0 pulse(0 {vdd} {t0+6*tc} 1n 1n {4*tc-1n} {trow} 17)
+vshs2 shs_2 shs_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2.5*tc-1n} {trow} 2)
+venr1 enr_1 enr_0 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 17)
+venr2 enr_2 enr_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2*tc-1n} {trow} 17)
+venr3 enr_3 enr_2 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
+vens1 ens_1 ens_0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 17)
+vens2 ens_2 ens_1 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
+vaz1 az_i az_0 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
+vthp1 thp_1 0 pulse(0 {vdd} {t0+10*tc} 1n 1n {tc-1n} {trow} 17)
+vsr1 sr_1 0 pulse(0 {vdd} {t0+10.5*tc} 1n 1n {0.5*tc-1n} {trow} 17)
+vthn1 thn_1 0 pulse(0 {vdd} {t0+11*tc} 1n 1n {tc-1n} {trow} 17)
+vsf1 sf_1 0 pulse(0 {vdd} {t0+11.5*tc} 1n 1n {0.5*tc-1n} {trow} 17)
 
 * trial rows, repeat rows shortened to 15 cycles
 vshr2 shr_i shr_1 pulse(0 {vdd} {t1} 1n 1n {4*tc-1n} {ttrial} {trials})
@@ -114,13 +114,13 @@ cfall fall 0 5f
 .control
 set num_threads=1
 save v(dsr) v(dsf) v(drr) v(drf) v(rise) v(fall) v(xdut.outr) v(xdut.outs)
-tran 10n 229u
+tran 10n 241u
 
 * the last update ends 1.45 us into the final row; a search that never turned back ends on a limit
-meas tran sr_end find v(dsr) at=228.99u
-meas tran sf_end find v(dsf) at=228.99u
-meas tran rr_end find v(drr) at=228.99u
-meas tran rf_end find v(drf) at=228.99u
+meas tran sr_end find v(dsr) at=240.99u
+meas tran sf_end find v(dsf) at=240.99u
+meas tran rr_end find v(drr) at=240.99u
+meas tran rf_end find v(drf) at=240.99u
 let rise_mv = (0.02 + sr_end)*1e3
 let fall_mv = (0.02 + sf_end)*1e3
 let rise_hr_mv = (0.02 + rr_end)*1e3
@@ -133,14 +133,14 @@ let reach = 0.008*(2 - 0.5^5) - 0.0002
 let search_ok = (abs(sr_end) lt reach) and (abs(sf_end) lt reach) and (abs(rr_end) lt reach) and (abs(rf_end) lt reach)
 echo "search_ok = $&search_ok"
 
-* no flag on the repeat rows, and the held difference drift from row 1 to row 15 at the rise strobe
-meas tran rise_rep max v(rise) from=14.1u to=192u
-meas tran fall_rep max v(fall) from=14.1u to=192u
+* no flag on the repeat rows, and the held difference drift over the 15 repeat rows at the rise strobe
+meas tran rise_rep max v(rise) from=26.1u to=204u
+meas tran fall_rep max v(fall) from=26.1u to=204u
 let repeat_ok = (rise_rep lt 0.5) and (fall_rep lt 0.5)
 echo "repeat_ok = $&repeat_ok"
 let held = v(xdut.outs) - v(xdut.outr)
-meas tran d_first find held at=14.049u
-meas tran d_last find held at=182.049u
+meas tran d_first find held at=26.049u
+meas tran d_last find held at=194.049u
 let drift_mv = (d_last - d_first)*1e3/4
 echo "drift_mv = $&drift_mv"
 .endc

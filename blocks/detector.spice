@@ -114,7 +114,6 @@ cw15 er vss 1f  $ wire estimate
 cw16 mr vss 1f  $ wire estimate
 cw17 ctr vss 2f  $ wire estimate
 
-
 * amplifier s
 xm50 as enb_s vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm51 outs xs as vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as side r
@@ -148,7 +147,6 @@ cw19 bs vss 1f  $ wire estimate
 cw20 es vss 1f  $ wire estimate
 cw21 ms vss 1f  $ wire estimate
 cw22 cts vss 2f  $ wire estimate
-
 
 * rise latch
 xm70 tr sr tr2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ stacked tail leaks little between strobes

@@ -39,3 +39,15 @@ A breakdown at tt puts the output offset after the auto-zero at about 0.86 mV an
 about 1.25 mV referred to the input, which leaves about 1.5 mV not yet attributed. The next step
 is offset storage ahead of the latch or a preamplifier, within the 2 pC a row that the
 specification allows.
+
+Search
+------
+
+From the detector with its own copy of hr onwards, det_trip runs four binary searches in one
+transient, a rising and a falling change on hs and the same on hr. Each search starts at 20 mV and
+takes six trials in steps of 8 mV down to 0.25 mV, so it reaches 20 plus and minus 15.75 mV. A
+search that never turns back ends on its limit and sets search_ok to 0, which fails the sample in
+the row trip_search. The deck converts two rows before the 15 repeat rows, because the first row
+after the start also settles the detector's copy of hr, and it holds the time step to 10 ns, since
+the default step sequence stopped with a time step too small in the trial rows.
+
