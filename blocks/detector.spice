@@ -35,6 +35,16 @@ xm19 thnb thn vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.2
 xm20 thnb thn nl7 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm132 nl7 thn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* reference sample enable, side r alone (cycle 3) while hr is still driven
+xe1 sdb det_en_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe2 sdb enb_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe3 sdb det_en_r nl14 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe4 nl14 enb_s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe5 sd sdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xe6 sd sdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cw60 sdb vss 1f  $ wire estimate
+cw61 sd vss 1f  $ wire estimate
+
 * beta multiplier, on while either side is on
 xm21 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ weak inversion, so the amplifier gm follows the resistor
 xm22 pdm nb ns vss sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u  $ four times xm21
@@ -68,11 +78,17 @@ xm33 br nb er vss sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.
 xm35 er end_r nl10 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm135 nl10 end_r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* detector copy of hr, sampled in cycle 3 and floating through the comparison and the auto-zero
+xsdn hr sd hdr vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ settles the 1.6 pF copy early in cycle 3, so hr recovers before its own switch opens
+xsdp hr sdb hdr vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc16 hdr vss cap_cmim w=32u l=32u  $ 1.6 pF, so the auto-zero step on hdr stays a twentieth of the summing node's
+cw62 hdr vss 3f  $ wire estimate
+
 * differencer r
-xc10 hr xr cap_cmim w=3.65u l=3.65u  $ cin, four units of 20.6 fF
-xc11 hr xr cap_cmim w=3.65u l=3.65u
-xc12 hr xr cap_cmim w=3.65u l=3.65u
-xc13 hr xr cap_cmim w=3.65u l=3.65u
+xc10 hdr xr cap_cmim w=3.65u l=3.65u  $ cin, four units of 20.6 fF
+xc11 hdr xr cap_cmim w=3.65u l=3.65u
+xc12 hdr xr cap_cmim w=3.65u l=3.65u
+xc13 hdr xr cap_cmim w=3.65u l=3.65u
 xc14 outr xr cap_cmim w=3.65u l=3.65u  $ cf, one unit
 xc15 ctr xr cap_cmim w=3.65u l=3.65u  $ ct, one unit; a vth step of 80 mV trips at 20 mV
 xm36 ctr thnb vcmt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -211,5 +227,6 @@ cw54 nr1 vss 0.5f  $ wire estimate
 cw55 nr2 vss 0.5f  $ wire estimate
 cw56 nf1 vss 0.5f  $ wire estimate
 cw57 nf2 vss 0.5f  $ wire estimate
+cw58 nl14 vss 0.5f  $ wire estimate
 
 .ends detector
