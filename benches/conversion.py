@@ -22,6 +22,7 @@ RAMP = 1e-6
 RELEASE = 1.5e-6
 VCOLUMN_BIAS = 1.1
 LANDING = 5e-3
+RETRY_CAP = 9.7e-9
 PASSES = 2
 NUDGE = 0.01
 FIRST_COUNTED = 21
@@ -185,14 +186,14 @@ def drains_for(point, inputs):
     return [(tuple(pair), slope) for pair, slope in zip(drains, slopes)]
 
 
-def corrected(point, folder, u, drains, slope):
+def corrected(point, folder, u, drains, slope, cap=None):
     """Drains moved by what the column's own first 13 cycles show, with the same time steps.
 
     tstep alone caps the step in both decks, so the full run repeats these cycles exactly.
     """
     folder.mkdir(exist_ok=True)
     deck = folder / "landing.sp"
-    deck.write_text(deck_text(point, [(drains, False)], stop=rising(13)))
+    deck.write_text(deck_text(point, [(drains, False)], stop=rising(13), cap=cap))
     values = spice.run(deck, folder)
     try:
         levels = np.array([values["col_reset"], values["col_signal"]])
@@ -202,7 +203,7 @@ def corrected(point, folder, u, drains, slope):
     return tuple(np.array(drains) - np.linalg.solve(slope, levels - target))
 
 
-def deck_text(point, rows, stop=None):
+def deck_text(point, rows, stop=None, cap=None):
     """Deck of the column converting rows of (drain pair, force), the last row judged.
 
     A deck given an earlier stop only reads the last row's input.
@@ -248,7 +249,7 @@ def deck_text(point, rows, stop=None):
         ".control",
         "save v(col) v(valid) v(repeat) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)"
         " v(code7) v(code8) v(code9) v(xcol.pd_n) v(xcol.p1) i(vdd) " + " ".join(WAKE_LINES.values()),
-        f"tran 10n {stop:.4e} uic",
+        f"tran 10n {stop:.4e}" + (f" 0 {cap:g}" if cap else "") + " uic",
         f"meas tran col_reset find v(col) at={reset_at(last):.4e}",
         f"meas tran col_signal find v(col) at={signal_at(last):.4e}",
         * [f"meas tran row{n}_reset find v(col) at={reset_at(n):.4e}\nmeas tran row{n}_signal find v(col) at={signal_at(n):.4e}"
@@ -277,14 +278,14 @@ def settle_time(folder, t_pd, row):
     return latest
 
 
-def convert(point, folder, u, rows, landing=LANDING):
+def convert(point, folder, u, rows, landing=LANDING, cap=None):
     """Run the rows and return the last row's figures and every row's code; u is the last row's input.
 
     With landing set, the last row's input must lie within it of u.
     """
     folder.mkdir(exist_ok=True)
     deck = folder / "conversion.sp"
-    deck.write_text(deck_text(point, rows))
+    deck.write_text(deck_text(point, rows, cap=cap))
     values = spice.run(deck, folder)
     vdd = point["vdd"]
     last = len(rows) - 1
@@ -311,6 +312,22 @@ def convert(point, folder, u, rows, landing=LANDING):
     }
 
 
+def stepped(job):
+    """Run job(cap), and once more with the step capped at RETRY_CAP if ngspice stopped on a time step.
+
+    Such stops come at random instants from logic events (doc/failures.rst), and a different
+    step sequence goes through them; the code then agrees with the input that its own run
+    sampled.
+    """
+    try:
+        return job(None)
+    except RuntimeError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"{error}; run again with the step capped at {RETRY_CAP:g} s", file=sys.stderr, flush=True)
+        return job(RETRY_CAP)
+
+
 def run_all(jobs):
     """Run (function, arguments...) jobs side by side; one failure ends the others."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
@@ -332,12 +349,12 @@ def main():
     write_column(point)
     first = drains_for(point, inputs)
 
-    def landed(k, u):
+    def landed(k, u, cap):
         folder = point["dir"] / f"input{k}"
-        pair = corrected(point, folder, u, *first[k])
-        return convert(point, folder, u, [(pair, False)])
+        pair = corrected(point, folder, u, *first[k], cap=cap)
+        return convert(point, folder, u, [(pair, False)], cap=cap)
 
-    results = run_all([(landed, k, u) for k, u in enumerate(inputs)])
+    results = run_all([(stepped, lambda cap, k=k, u=u: landed(k, u, cap)) for k, u in enumerate(inputs)])
     for k, result in enumerate(results):
         print(f"input{k}_v = {result['u']:.6f}")
         print(f"code{k} = {result['code']}")

@@ -30,7 +30,10 @@ def main():
         "after_rise": [(drains[-FULL_SCALE], False), (drains[INPUT], False)],
         "after_fall": [(drains[FULL_SCALE], False), (drains[INPUT], False)],
     }
-    results = conversion.run_all([(conversion.convert, point, point["dir"] / name, INPUT, rows, None)
+    def history(name, rows, cap):
+        return conversion.convert(point, point["dir"] / name, INPUT, rows, landing=None, cap=cap)
+
+    results = conversion.run_all([(conversion.stepped, lambda cap, name=name, rows=rows: history(name, rows, cap))
                                   for name, rows in cases.items()])
     if not all(result["converted"] for result in results):
         raise SystemExit("row_history: a second row was not converted, so its code is the first row's")
