@@ -20,7 +20,7 @@ row gives the failing case, its severity, the fix taken and the run or test that
      - high
      - Counting starts 9 cycles after pd_n, and the phases run from pd_n with the integrators in
        reset, so the CMFB settles during the wake.
-     - conversion (wake_ns, read from pd_n at the bias pin to the first counted phi1)
+     - conversion (wake_ns, read as L4 below gives it)
    * - D2
      - A resistor-biased differential detector kept on for several cycles cost 3 to 10 pC a row.
      - high
@@ -96,19 +96,17 @@ row gives the failing case, its severity, the fix taken and the run or test that
      - Every judged code followed a power-down of only 1.5 us, with the CMFB capacitors still
        charged, so a wake from a long power-down was never judged.
      - medium
-     - The conversion bench starts from a discharged circuit on a 1 us supply ramp, so its first
-       row wakes from the fully leaked state. That row is at opposite full scale and is not judged
-       yet.
-     - still open, listed in signoff/pending
+     - The conversion bench starts from a discharged circuit on a 1 us supply ramp and judges its
+       first row, so every judged code wakes from the fully leaked state.
+     - conversion (five inputs, each the first row after power-down release)
    * - R3
      - The auto-zero after a large change pulls charge from a floating hold, so a code depends on
        the row before it, and a fit over inputs that always follow an opposite full-scale row
        hides most of it.
      - high
-     - shs stays closed until the auto-zero ends, so hs is driven. The kick on hr is measured by
-       det_charge (kick_hr_mv).
-     - kick_hr_mv stays over its bound and inputs after an equal forced row are not judged yet,
-       both listed in signoff/pending
+     - shs stays closed until the auto-zero ends, so hs is driven, and the r side of the detector
+       works on its own copy of hr (see L2).
+     - det_charge (kick_hr_mv), row_history (spread_codes)
    * - R4
      - A dark pixel (hr = hs = 0.85 V) pushes common-mode charge into int1's inputs every cycle
        when the sampling capacitors return to vcm, and no bench applied that state.
@@ -116,3 +114,72 @@ row gives the failing case, its severity, the fix taken and the run or test that
      - In phi2 the two Cs1 bottom plates are joined to each other, so a common-mode input
        injects no charge.
      - the conversion at hr = hs = 0.85 V is not built yet, listed in signoff/pending
+
+The landed column was then read block by block and its conversion rerun, which gave the cases
+L1 to L7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - int1's bootstrapped input samplers lifted their boost capacitors' bottom plates from 0 V
+       to the hold in every phi1, so each cycle took 13 to 17 fC from a floating hold, the hold
+       common mode fell 3.3 mV a cycle and the low hold reached 0 V.
+     - high
+     - The input samplers are transmission gates with no bootstrap, so nothing but the sampling
+       capacitors' own sharing takes charge from the holds.
+     - hold_settle (hold_cm_droop_mv, hold_gain_ratio at every corner), conversion_gain
+   * - L2
+     - The detector's auto-zero moved the floating reset hold by 5 mV after a full-scale change,
+       and by an unknown amount in the first row after power-up, so a code depended on the row
+       before it.
+     - high
+     - The r side of the detector samples hr onto a 1.6 pF copy of its own in cycle 3, while the
+       column still drives hr, and works on that copy, so the auto-zero never touches hr.
+     - det_charge (kick_hr_mv after a rise, a fall and power-up), row_history (one input as the
+       first row, after an equal forced row and after each opposite full scale)
+   * - L3
+     - det_trip moved hs only, searched 20 +/- 7.5 mV, let samples end on a limit, and 18 of 90
+       samples stopped. The spread misses its rows.
+     - high
+     - det_trip searches on hr and on hs over 20 +/- 15.75 mV, fails a sample that ends on a
+       limit, and caps its step so every sample runs. No design change for the spread yet.
+     - trip_rise, trip_fall, trip_rise_hr, trip_fall_hr, trip_search (30 samples at every
+       corner), listed in signoff/pending while the spread misses
+   * - L4
+     - wake_ns was read to the first counted phi1, which the sequencer fixes, so it could not
+       fail.
+     - medium
+     - wake_ns is the later of the first counted phi1 and the cycle from which both bias lines and
+       both OTA tail currents stay within 1 % of their values at the end of the conversion.
+     - conversion (wake_ns), tests/test_waves.py (settled_from)
+   * - L5
+     - Two-row conversions cost 25 to 30 minutes of one core each, and a whole CI 60 to 100
+       minutes.
+     - high
+     - Each input is judged on one converting row from power-down release. The row-history cases
+       run in their own bench at tt. Looser tolerances were tried and rejected (doc/failures.rst,
+       Looser tolerances for speed).
+     - the CPU time of one conversion and of the whole run, under Budgets in the helder-column
+       overview
+   * - L6
+     - The phase clock passed through a dac_bridge in every cycle, and the conversions stopped on
+       bridge edges.
+     - high
+     - The phase generator gates the analog clock with run in a NAND, and the sequencer changes
+       run only while clk is low. The input bridges use a 1 ns delay, and a deck that still stops
+       on a time step runs once more with its step capped (doc/failures.rst).
+     - phases_check, powerdown (with the clock running), every conversion at every corner
+   * - L7
+     - The inputs landed at -0.456 to +0.475 V, and the codes rose 727 codes a volt against 853
+       for the ideal transfer.
+     - medium
+     - The bench sets each input in the row's own timing and checks it lies within 5 mV of its
+       nominal value, and prints the fitted gain against the ideal transfer.
+     - conversion (input landing, gain as conversion_gain, 0.95 to 1.05)
