@@ -46,11 +46,11 @@ vths vths 0 0.63
 rth vths vth 100
 cth vth 0 100p
 
-* clock, wake at 100 ns, run from a rising edge, reset until 1 us, then 96 converting cycles
+* clock, wake at 100 ns, run and reset changing on rising edges as the sequencer drives them, then 96 converting cycles
 vclk clk_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vpd pd_in 0 pwl(0 0 100n 0 101n {vdd})
-vrun run_in 0 pwl(0 0 250n 0 251n {vdd} 10650n {vdd} 10651n 0)
-vrst rst_in 0 pwl(0 0 100n 0 101n {vdd} 1001n {vdd} 1002n 0)
+vrun run_in 0 pwl(0 0 250n 0 251n {vdd} 10651n {vdd} 10652n 0)
+vrst rst_in 0 pwl(0 0 100n 0 101n {vdd} 1051n {vdd} 1052n 0)
 xdclk vdd 0 clk_in clk driver
 xdpd vdd 0 pd_in pd_n driver
 xdrun vdd 0 run_in run driver
