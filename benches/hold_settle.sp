@@ -79,6 +79,9 @@ cw_o1n o1n 0 5f
 cw_o2p o2p 0 5f
 cw_o2n o2n 0 5f
 
+* every phase rests idle while run is low, which the operating point at ss_cold finds only with this hint
+.nodeset v(p1)=0 v(p1e)=0 v(p2)=0 v(p2e)=0 v(p1b)={vdd} v(p1eb)={vdd} v(p2b)={vdd} v(p2eb)={vdd} v(strobe)=0
+
 * the open holds have no dc path, so the operating point starts them from the first row's levels
 .ic v(hr)=0.18 v(hs)=0.57 v(hr1)=0.85 v(hs1)=0.25 v(hr2)=0.25 v(hs2)=0.85
 
