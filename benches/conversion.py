@@ -27,6 +27,7 @@ PASSES = 2
 NUDGE = 0.01
 FIRST_COUNTED = 21
 LAST_COUNTED = 116
+CYCLES = LAST_COUNTED - FIRST_COUNTED + 1
 SETTLED = 0.01
 WAKE_LINES = {
     "vbn": "v(xcol.vbn)",
@@ -219,6 +220,8 @@ def deck_text(point, rows, stop=None, cap=None):
         f"meas tran t_phi1 when v(xcol.p1)={vdd / 2} rise=1 td={rising(FIRST_COUNTED, last) - 20e-9:.4e}",
         f"meas tran isupply avg i(vdd) from={rising(FIRST_COUNTED, last):.4e} to={rising(LAST_COUNTED + 1, last):.4e}",
         f"meas tran repeat_level find v(repeat) at={rising(20, last):.4e}",
+        * [f"meas tran {hold}_{edge} find v(xcol.{hold}) at={rising(cycle, last) - 2e-9:.4e}"
+           for hold in ("hr", "hs") for edge, cycle in (("first", FIRST_COUNTED), ("last", LAST_COUNTED + 1))],
         * [f"meas tran row{n}_bit{k} find v(code{k}) at={rising(LAST_COUNTED + 2, n) - 1e-9:.4e}"
            for n in range(len(rows)) for k in range(10)],
         "wrdata wake.txt " + " ".join(WAKE_LINES.values()),
@@ -248,7 +251,7 @@ def deck_text(point, rows, stop=None, cap=None):
         "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid repeat column",
         ".control",
         "save v(col) v(valid) v(repeat) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)"
-        " v(code7) v(code8) v(code9) v(xcol.pd_n) v(xcol.p1) i(vdd) " + " ".join(WAKE_LINES.values()),
+        " v(code7) v(code8) v(code9) v(xcol.pd_n) v(xcol.p1) v(xcol.hr) v(xcol.hs) i(vdd) " + " ".join(WAKE_LINES.values()),
         f"tran 10n {stop:.4e}" + (f" 0 {cap:g}" if cap else "") + " uic",
         f"meas tran col_reset find v(col) at={reset_at(last):.4e}",
         f"meas tran col_signal find v(col) at={signal_at(last):.4e}",
@@ -290,6 +293,7 @@ def convert(point, folder, u, rows, landing=LANDING, cap=None):
     vdd = point["vdd"]
     last = len(rows) - 1
     needed = ["col_reset", "col_signal", "t_pd", "t_phi1", "isupply", "repeat_level",
+              "hr_first", "hs_first", "hr_last", "hs_last",
               *[f"row{n}_bit{k}" for n in range(len(rows)) for k in range(10)],
               *[f"row{n}_{level}" for n in range(last) for level in ("reset", "signal")]]
     missing = [name for name in needed if name not in values]
@@ -309,6 +313,8 @@ def convert(point, folder, u, rows, landing=LANDING, cap=None):
         "converted": values["repeat_level"] < vdd / 2,
         "wake_ns": (awake - values["t_pd"]) * 1e9,
         "iactive_ua": -values["isupply"] * 1e6,
+        "cm_droop_mv": 1e3 * ((values["hr_last"] + values["hs_last"]) - (values["hr_first"] + values["hs_first"])) / 2,
+        "decay": (values["hr_last"] - values["hs_last"]) / (values["hr_first"] - values["hs_first"]),
     }
 
 
@@ -365,6 +371,12 @@ def main():
         raise SystemExit("conversion: a first row was not converted, so its code is stale")
     print(f"wake_ns = {max(r['wake_ns'] for r in results):.1f}")
     print(f"iactive_ua = {max(r['iactive_ua'] for r in results):.1f}")
+    print(f"hold_cm_droop_mv = {max((r['cm_droop_mv'] for r in results), key=abs):.3f}")
+
+    # the decay's logarithm over that of the modelled sharing, about the ratio of the charge-sharing capacitances
+    ratios = [np.log(r["decay"]) / (CYCLES * np.log(loop.DROOP)) for r in results if abs(r["u"]) > 0.2]
+    if ratios:
+        print(f"hold_gain_ratio = {max(ratios, key=lambda ratio: abs(ratio - 1)):.4f}")
     if len(results) >= 3:
         sampled = [r["u"] for r in results]
         codes = [r["code"] for r in results]

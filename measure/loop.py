@@ -8,10 +8,11 @@ C1 = 0.15
 C2 = 0.5
 B2 = 0.3
 HOLD_F = 4e-12
-SAMPLE_F = 40e-15
+# cs1 and the 7 fF that its joined bottom plates add, which share with the holds every cycle too
+SAMPLE_F = 47e-15
 DROOP = HOLD_F / (HOLD_F + SAMPLE_F)
-SCALE = 108
-OFFSET = 470
+SCALE = 112
+OFFSET = 508
 FULL_SCALE = 0.6
 LSB = 1.17e-3
 

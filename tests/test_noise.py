@@ -69,7 +69,8 @@ def test_flat_input_weights_sum_to_one():
 def test_droop_lowers_the_signal_gain():
     weights = noise.coi2_weights()
     assert noise.signal_gain(weights, droop=1.0) == pytest.approx(1.0)
-    assert noise.signal_gain(weights) == pytest.approx(0.748, abs=0.002)
+    assert noise.signal_gain(weights, droop=4 / 4.04) == pytest.approx(0.748, abs=0.002)
+    assert noise.signal_gain(weights) < noise.signal_gain(weights, droop=4 / 4.04)
 
 
 def noisy_loop(inputs, first, second):
