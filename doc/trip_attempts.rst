@@ -103,5 +103,5 @@ and of edges in them, about 2.5 s a row, and 41 rows need about 100 s at the kit
 The figures move by a search step of 0.5 mV under any change of solver or tolerance, so a faster
 deck must be compared with this one sample by sample. Every stop seen named vcm with a step of
 1.25e-18 s on the first step after a detector enable edge, and KLU removed the one that was run
-again with it, so the stops come from Sparse with the 100 pF reference nodes rather than from the
+again with it, which suggests that the stops come from Sparse with the 100 pF reference nodes rather than from the
 circuit. The 10 ns cap avoids them at a cost of about 30 s a sample.
