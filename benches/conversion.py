@@ -235,6 +235,8 @@ def deck_text(point, rows, stop=None, cap=None):
         ".option rshunt=1e12",
         "* ngspice cuts trtol to 1 for any XSPICE device, which doubles the run; 7 is its own default",
         ".option xtrtol=7",
+        "* KLU went through time steps at which Sparse stopped (doc/failures.rst)",
+        ".option klu",
         f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
         * [f"v{name}s {name}s 0 {value}\nr{name} {name}s {name} 100\nc{name} {name} 0 100p"
            for name, value in (("vcm", 0.55), ("vcmi", 0.30), ("vrefp", 0.95), ("vrefn", 0.15), ("vth", 0.63))],
