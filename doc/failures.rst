@@ -199,4 +199,45 @@ Cause
 Fix
   The input bridges use ngspice's default delay of 1 ns. The two decks that had stopped at 4.06
   and 5.46 us then ran to the end, and the -0.54 V input gave the same code (102) with the input
-  thresholds at 0.3 and 0.7 of vdd and with a single threshold at half of vdd.
+  thresholds at 0.3 and 0.7 of vdd and with a single threshold at half of vdd. That was not
+  enough: in the next five-input run at tt two inputs stopped again (3.95 and 4.75 us), and one
+  of them again with the step capped at 9.7 ns (5.45 us). Both decks ran to the end with the
+  KLU solver in place of Sparse, as a stop in det_trip had before, so the conversion decks use
+  KLU. A deck that still stops on a time step runs once more with its step capped at 9.7 ns; on
+  the -0.54 V input that cap moved the sampled input by 3.9 mV and the code by 3, which is what
+  the input explains.
+
+Holds drained by int1's input samplers
+--------------------------------------
+
+Symptom
+  In the first row at +0.6 V the hold common mode fell 3.3 mV a cycle, the difference fell 26 %
+  in 18 cycles against 16 % from the sampling capacitors, and the low hold reached 0 V.
+
+Cause
+  The bootstrapped input samplers lifted their boost capacitors' bottom plates from 0 V to the
+  hold in every phi1, taking 13 to 17 fC a cycle from a floating hold.
+
+Fix
+  Plain transmission gates (1 um NMOS, 2 um PMOS) sample the holds. The common mode now moves
+  by under 0.5 mV over a conversion at tt (conversion, hold_cm_droop_mv).
+
+Hold droop beyond the model
+---------------------------
+
+Symptom
+  With the transmission gates, single conversions at tt rose about 0.88 of the ideal transfer's
+  span, and the holds' difference decayed 12 to 14 % faster over 96 cycles than the sampling
+  capacitors' 40 fF explain.
+
+Cause
+  The joined bottom plates share their own capacitance with the holds in every cycle, exactly as
+  the sampling capacitors do: wire, junctions and overlaps of the sampler, join and reset
+  switches, 13.6 fF with the first sizes.
+
+Fix
+  The join and reset switches were halved and the gates kept small, which leaves about 7 fF. The
+  ideal transfer takes 47 fF as the charge that shares with the holds, and the decimator scales
+  its count by 112/256 and subtracts 508 so that the ideal loop still puts -0.6 to +0.6 V on
+  codes 2 to 1018 with an LSB of 1.18 mV. On two inputs at tt the decay then reads 1.007 and
+  1.018 times the model's.

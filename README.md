@@ -24,63 +24,68 @@ blocks/column.spice joins the blocks, the sequencer and the transistor drivers o
 
 ## Results
 
-Figures come from the schematic's transistors, as no block is drawn yet. Run A is `signoff run
-signoff/helder.toml` in a clean clone of commit 403e540 on 2026-12-22. Run B is `signoff sim
-signoff/helder.toml conversion --corner tt` on commit 89c2237. Run C is the conversion bench's own
-code, run by hand with the signoff header and netlist of run B for single inputs (0.257 V and
-0.475 V at tt, codes 705 and 864; -0.54 V at ff_hot, which stopped). A row marked open is on signoff/pending
-with its reason.
+Figures come from the schematic's transistors, as no block is drawn yet. Run D is `signoff run
+signoff/helder.toml` in a clean clone of commit ed55554 on 2026-12-22, the rehearsal of CI. Run E
+is `signoff sim signoff/helder.toml BENCH --corner C` on the commit that landed the block (det_charge
+and det_amp at 8dc5ce4, int1_step and int1_loop at 4898ce0, noise, powerdown and int1_step at tt
+at f8377ba; phases_check at 5b12a57). A row marked open is on signoff/pending with its reason.
 
-The whole conversion has not yet completed at any corner. At tt, two of the five inputs of run B
-stopped with a time step too small in their second row and the others had not finished when
-signoff's hour ran out. In run A the tt conversion failed on a shared netlist copy (since
-mended), and the ss_cold and ff_hot conversions ran out of time on a loaded machine. At ff_hot the
-first row at +0.6 V stops with a time step too small at 9.56 us, with or without more Newton
-iterations. The -0.54 V input at tt stops at 16.55 us in the same way with itl4 = 100.
-Both stops come at the same instant on every run, so they point at a circuit state, not at the
-solver's tolerances. The transfer of the five inputs at tt is therefore not yet measured, and
-conversion_typ stays open.
+At tt and at ff_hot all five inputs converted as the first row after power-down release, landed
+within 1.5 mV of their nominal values, and decoded on the ideal incremental transfer after the
+gain and offset fit. At ss_cold the bench pixel cannot reach the end inputs, so that corner has
+no conversion yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | State |
 |---|---|---|---|---|---|---|
-| conversion_typ, five DC inputs | 2 LSB | not completed | | | B | open |
-| conversion_corners | 4 LSB | not completed | timed out | stops at 9.56 us | A, B, C | open |
-| wake | 1000 ns | 902.6 ns | timed out | stops at 9.56 us | C | open |
-| active_current | 600 uA | 194 uA | | | C | open |
-| settle, int1 full-scale step to 0.1 % | 45 ns | 7.2 ns | 11.2 ns | 6.3 ns | A | met on the schematic |
-| bias_start, 1 us and 1 ms ramps | 1 uA | 10.1 uA | 6.0 uA | 16.5 uA | A | met |
-| trip_rise, mean +/- 3 sigma | 14 to 26 mV | 11.5 to 26.3 mV | 12.9 to 24.2 mV | 8.1 to 28.0 mV | A | open |
-| trip_fall, mean +/- 3 sigma | 14 to 26 mV | 12.5 to 25.9 mV | 10.5 to 24.5 mV | 11.7 to 29.5 mV | A | open |
-| detector_charge | 2 pC | 1.11 pC | 0.80 pC | 1.76 pC | A | met |
-| powerdown, 25 C | 200 nA | 7.5 nA | | | A | met |
-| powerdown at 105 C | reported | 151 nA | | | A | stretch |
-| int1_pm, int1_cm_pm | 60, 45 deg | 75.7, 104.4 deg | 77.6, 102.8 deg | 73.3, 107.1 deg | A | met |
-| int2_pm, int2_cm_pm | 60, 45 deg | 74.0, 109.9 deg | 78.8, 109.7 deg | 72.5, 111.2 deg | A | met |
-| detector_pm | 60 deg | 88.0 deg | 89.5 deg | 89.5 deg | A | met |
+| conversion_typ, five DC inputs | 2 LSB | 0.000 LSB | | | D | met |
+| conversion_corners | 4 LSB | 0.000 LSB | not run (input setting) | 0.000 LSB | D | open |
+| wake | 1000 ns | 900.2 ns | not run | 899.7 ns | D | open |
+| active_current | 600 uA | 193.0 uA | | | D | met |
+| settle, int1 full-scale step to 0.1 % | 45 ns | 7.27 ns | 19.2 ns | 6.26 ns | E | met on the schematic |
+| trip_rise, mean +/- 3 sigma | 14 to 26 mV | 13.2 to 25.2 mV | | | D | open |
+| trip_fall, mean +/- 3 sigma | 14 to 26 mV | 11.4 to 26.0 mV | | | D | open |
+| detector_charge, event / repeat row | 2 pC | 1.14 / 1.01 pC | 0.82 / 0.72 pC | 1.87 / 1.67 pC | E | met |
+| powerdown, 25 C, clock running | 200 nA | 7.0 nA | | | E | met |
+| powerdown at 105 C | reported | 147 nA | | | E | stretch |
+| int1_pm, int1_cm_pm | 60, 45 deg | 75.8, 104 deg | 77.8, 103 deg | 73.3, 107 deg | E | met |
+| detector_pm | 60 deg | 87.8 deg | 89.5 deg | 89.3 deg | E | met |
 | model_match | 2 LSB | | | | | open, no model yet |
 | logic rows | | | | | | open, not built yet |
-| noise, estimate | 250 uV | 221.5 uV | 183.7 uV | 256.1 uV | A | stretch, missed at ff_hot |
-| resolution | 10 bits | | | | | stretch, no model yet |
+| noise, estimate | 250 uV | 230.8 uV | | | E | stretch |
 
-Rows of the project's own (plan budgets and guard figures), run A:
+The five codes at tt (run D) against the ideal transfer of the input each run sampled:
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| int1 DC gain | 60 dB | 62.0 dB | 64.7 dB | 56.4 dB | open |
-| int1 gain-bandwidth | 100 MHz tt, 80 MHz | 155 MHz | 114 MHz | 201 MHz | met |
-| int2 DC gain, gain-bandwidth | 40 dB, 50 MHz | 57.8 dB, 108 MHz | 60.5 dB, 79 MHz | 52.2 dB, 140 MHz | met |
-| int1 current | 180 uA at tt | 108 uA | | | met |
-| hold settling, hold leakage | 0.12 mV, 2 mV | 0.0003, 0.016 mV | 0.0001, 0.001 mV | 0.010, 0.25 mV | met |
-| bias wake to 1 % | 700 ns | 185 ns | 151 ns | 165 ns | met |
-| phase non-overlap, early phase | 1 to 2 ns | 1.36, 1.32 ns | 1.94, 1.84 ns | 1.07, 1.09 ns | met |
-| detector flags a 50 mV change, repeats the same row | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| detector kick on the floating reset hold | 0.5 mV | 5.45 mV | 5.84 mV | 5.74 mV | open |
+| Nominal input | Sampled input | Code | Ideal code |
+|---|---|---|---|
+| -0.54 V | -0.53994 V | 63 | 53 |
+| -0.27 V | -0.27191 V | 284 | 279 |
+| 0 V | -0.00153 V | 507 | 509 |
+| +0.27 V | +0.26993 V | 731 | 739 |
+| +0.54 V | +0.53896 V | 952 | 966 |
+
+The fitted gain is 0.972 at tt and 0.966 at ff_hot, so a code step is 1.21 mV at the input.
+
+Rows of the project's own:
+
+| Row | Limit | tt | ss_cold | ff_hot | Run | State |
+|---|---|---|---|---|---|---|
+| conversion_gain, fitted against the ideal transfer | 0.95 to 1.05 | 0.972 | not run | 0.966 | D | open |
+| hold_droop_cm, over the 96 counted cycles | 10 mV | 0.53 mV | not run | 0.94 mV | D | open |
+| hold_droop_gain, decay against the model's | 0.97 to 1.03 | 1.045 | not run | 1.040 | D | open |
+| detector_kick, auto-zero step on hr | 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | E | met |
+| trip_rise_hr, trip_fall_hr | 14 to 26 mV | 13.6 to 24.9, 11.3 to 27.3 mV | | | D | open |
+| int1 DC gain | 60 dB | 62.0 dB | 64.7 dB | 56.4 dB | E | open |
+| int1 current | 180 uA at tt | 106.8 uA | | | E | met |
+| phase non-overlap, early phase | 1 to 2 ns | 1.36, 1.31 ns | | | E | met |
+
+Blank cells were not run in the run named, or are the rest of run D, which had not finished when
+this table was written; the CI log of each landing prints every row.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the sequencer library and converts the five DC inputs at the typical corner, printing each code (at present the -0.54 V input stops, as Results says) |
+| `make convert INPUT=0.27` | builds the sequencer library and converts one input (V, default 0.27) as the first row after power-down release at the typical corner, printing the input it sampled, its code and the ideal code; about 12 minutes of one core |
 | `make test` | runs the pytest tests, then `signoff run signoff/helder.toml` whole |
 
 The project needs the sign-off command `signoff`, installed on the build machine, together with
@@ -95,27 +100,36 @@ that failed is on the open list, signoff/pending, which CI prints.
 | blocks/ | one subcircuit a file, with the reason for each size beside the device |
 | benches/ | ngspice decks, the conversion command bench and the bench pixel model |
 | rtl/, tb/ | sequencer, its d_cosim wrapper and its row bench |
-| measure/ | Python measures (ideal transfer, fit, settling, charge), with tests in tests/ |
+| measure/ | Python measures (ideal transfer, fit, settling, charge, noise), with tests in tests/ |
 | signoff/ | configuration, the locked limits copy and the open list |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the trip attempts |
 
 ## Simulation settings
 
 Every run uses gear integration with reltol = 1e-4 and the kit's models at the corner that
 signoff sets. Benches whose circuits hold charge on nodes with no DC path by design (the
 powered-down detector, the open holds, the switched-capacitor nodes) add `.option rshunt`, 1 TOhm
-or 10 TOhm to ground on every node, which leaks about 1 pA a node or less. The conversion bench starts from a
-discharged circuit on a 1 us supply ramp (`uic`), so no operating point is needed and none comes
-from ngspice's transient fallback. It also sets xtrtol = 7, since ngspice otherwise cuts the
-truncation tolerance to 1 for any XSPICE device and the run takes twice as long.
+or 10 TOhm to ground on every node, which leaks about 1 pA a node or less.
+
+The conversion bench starts from a discharged circuit on a 1 us supply ramp (`uic`), and each
+input is the first row after power-down release. It sets xtrtol = 7, since ngspice otherwise
+cuts the truncation tolerance to 1 for any XSPICE device, and solves with KLU, which went through
+time steps at which Sparse stopped. A deck that still stops with a time step too small runs once
+more with its step capped at 9.7 ns, and the bench says so on its error output. Each input is
+set in the row's own timing, first on pixels driving their holds, then by the column's own first
+13 cycles, and the full run fails unless the input it samples lies within 5 mV of the nominal
+value. Looser charge and current tolerances cut a conversion to a third of its time but moved
+its code, so they are not used (doc/failures.rst).
 
 ## Budgets
 
 | Quantity | Plan | Measured |
 |---|---|---|
-| one conversion run (two rows, one input) | 10 minutes of one core | about 25 minutes of one core at tt (run C, two inputs, 1477 s and 1490 s with the machine shared) |
-| one det_trip sample | 60 s | 55 to 75 s of CPU at tt and ff_hot |
-| whole CI on 8 cores | 40 minutes | run A took 60 minutes in signoff, where it stopped the ss_cold and ff_hot conversions at the hour; the conversion bench now has 110 minutes, so a whole run is expected to take 60 to 100 minutes, since the conversion bench now ends its other inputs once one has failed |
+| one conversion run (one row, one input) | 10 minutes of one core | 646 s and 655 s of one core at tt with KLU on two inputs run alone, about 11 minutes; about 12.5 minutes with the input setting |
+| one det_trip sample | 60 s | 134 to 142 s of one core on the nominal sample at each corner |
+| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run D: the conversions and the 90 trip samples alone took 60 minutes on 8 cores, and the two-row history runs at tt follow them; the CPU time is about 15 conversions of 12 minutes, 90 trip samples of 2.3 minutes and 3 history runs of 25 minutes, over 500 minutes |
 
-CI's limit is 120 minutes. The conversion dominates: 15 runs of about 25 minutes of one core
-each. Both the conversion and the CI time are over the plan's budgets.
+Both the conversion and the whole run are over the plan's budgets, and a machine with only two
+cores could not finish the run within CI's 120 minutes. The time goes into evaluating the
+transistors at about 500 accepted steps in each clocked cycle (the design review's measurement),
+and no looser tolerance kept the codes (doc/failures.rst). Both misses are on signoff/pending.
