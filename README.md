@@ -42,16 +42,17 @@ no conversion yet.
 | wake | 1000 ns | 900.2 ns | not run | 899.7 ns | D | open |
 | active_current | 600 uA | 193.0 uA | | | D | met |
 | settle, int1 full-scale step to 0.1 % | 45 ns | 7.27 ns | 19.2 ns | 6.26 ns | E | met on the schematic |
-| trip_rise, mean +/- 3 sigma | 14 to 26 mV | 13.2 to 25.2 mV | | | D | open |
-| trip_fall, mean +/- 3 sigma | 14 to 26 mV | 11.4 to 26.0 mV | | | D | open |
-| detector_charge, event / repeat row | 2 pC | 1.14 / 1.01 pC | 0.82 / 0.72 pC | 1.87 / 1.67 pC | E | met |
+| trip_rise, mean +/- 3 sigma | 14 to 26 mV | 13.2 to 25.2 mV | 15.5 to 22.8 mV | 9.0 to 27.3 mV (28 samples) | D | open |
+| trip_fall, mean +/- 3 sigma | 14 to 26 mV | 11.4 to 26.0 mV | 9.9 to 28.0 mV | 11.0 to 29.0 mV (28 samples) | D | open |
+| detector_charge, worst of an event and a repeat row | 2 pC | 1.14 pC | 0.82 pC | 1.87 pC | D | met |
 | powerdown, 25 C, clock running | 200 nA | 7.0 nA | | | E | met |
 | powerdown at 105 C | reported | 147 nA | | | E | stretch |
-| int1_pm, int1_cm_pm | 60, 45 deg | 75.8, 104 deg | 77.8, 103 deg | 73.3, 107 deg | E | met |
-| detector_pm | 60 deg | 87.8 deg | 89.5 deg | 89.3 deg | E | met |
+| int1_pm, int1_cm_pm | 60, 45 deg | 75.8, 104.3 deg | 77.8, 102.8 deg | 73.3, 107.1 deg | D | met |
+| int2_pm, int2_cm_pm | 60, 45 deg | 74.0, 109.9 deg | 78.8, 109.7 deg | 72.5, 111.2 deg | D | met |
+| detector_pm | 60 deg | 87.8 deg | 89.5 deg | 89.3 deg | D | met |
 | model_match | 2 LSB | | | | | open, no model yet |
 | logic rows | | | | | | open, not built yet |
-| noise, estimate | 250 uV | 230.8 uV | | | E | stretch |
+| noise, estimate | 250 uV | 230.8 uV | 189.2 uV | 267.6 uV | D | stretch, missed at ff_hot |
 
 The five codes at tt (run D) against the ideal transfer of the input each run sampled:
 
@@ -73,10 +74,12 @@ Rows of the project's own:
 | hold_droop_cm, over the 96 counted cycles | 10 mV | 0.53 mV | not run | 0.94 mV | D | open |
 | hold_droop_gain, decay against the model's | 0.97 to 1.03 | 1.045 | not run | 1.040 | D | open |
 | detector_kick, auto-zero step on hr | 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | E | met |
-| trip_rise_hr, trip_fall_hr | 14 to 26 mV | 13.6 to 24.9, 11.3 to 27.3 mV | | | D | open |
-| int1 DC gain | 60 dB | 62.0 dB | 64.7 dB | 56.4 dB | E | open |
+| trip_rise_hr, trip_fall_hr | 14 to 26 mV | 13.6 to 24.9, 11.3 to 27.3 mV | 15.6 to 31.7, 12.4 to 33.6 mV | 9.6 to 26.9, 10.3 to 30.0 mV | D | open |
+| trip_search, every sample turns back inside its range | 1 | 30 of 30 | 30 of 30 | 28 of 30, two stop on a time step | D | open |
+| int1 DC gain | 60 dB | 62.0 dB | 64.7 dB | 56.4 dB | D | open |
 | int1 current | 180 uA at tt | 106.8 uA | | | E | met |
-| phase non-overlap, early phase | 1 to 2 ns | 1.36, 1.31 ns | | | E | met |
+| phase non-overlap, early phase | 1 to 2 ns | 1.36, 1.31 ns | 1.94, 1.84 ns | 1.07, 1.09 ns | D | met |
+| hold settling, hold leakage | 0.12 mV, 2 mV | 0.0002, 0.016 mV | 0.0001, 0.001 mV | 0.010, 0.25 mV | D | met |
 
 Blank cells were not run in the run named, or are the rest of run D, which had not finished when
 this table was written; the CI log of each landing prints every row.
