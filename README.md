@@ -73,7 +73,8 @@ Rows of the project's own:
 | conversion_gain, fitted against the ideal transfer | 0.95 to 1.05 | 0.972 | not run | 0.966 | D | open |
 | hold_droop_cm, over the 96 counted cycles | 10 mV | 0.53 mV | not run | 0.94 mV | D | open |
 | hold_droop_gain, decay against the model's | 0.97 to 1.03 | 1.045 | not run | 1.040 | D | open |
-| detector_kick, auto-zero step on hr | 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | E | met |
+| detector_kick, auto-zero step on hr | 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | D | met |
+| row_spread, one input after each row history | 1 code | not measured, a run stops on a time step | | | D | open |
 | trip_rise_hr, trip_fall_hr | 14 to 26 mV | 13.6 to 24.9, 11.3 to 27.3 mV | 15.6 to 31.7, 12.4 to 33.6 mV | 9.6 to 26.9, 10.3 to 30.0 mV | D | open |
 | trip_search, every sample turns back inside its range | 1 | 30 of 30 | 30 of 30 | 28 of 30, two stop on a time step | D | open |
 | int1 DC gain | 60 dB | 62.0 dB | 64.7 dB | 56.4 dB | D | open |
@@ -81,8 +82,9 @@ Rows of the project's own:
 | phase non-overlap, early phase | 1 to 2 ns | 1.36, 1.31 ns | 1.94, 1.84 ns | 1.07, 1.09 ns | D | met |
 | hold settling, hold leakage | 0.12 mV, 2 mV | 0.0002, 0.016 mV | 0.0001, 0.001 mV | 0.010, 0.25 mV | D | met |
 
-Blank cells were not run in the run named, or are the rest of run D, which had not finished when
-this table was written; the CI log of each landing prints every row.
+Blank cells are corners at which the row does not apply. Run D took 4615 s on 8 cores and 526
+minutes of CPU (31533 s user), and ended in SIGNOFF FAIL only because its open list was written
+after it started. Every item that failed is on signoff/pending now.
 
 ## Use
 
@@ -130,7 +132,7 @@ its code, so they are not used (doc/failures.rst).
 |---|---|---|
 | one conversion run (one row, one input) | 10 minutes of one core | 646 s and 655 s of one core at tt with KLU on two inputs run alone, about 11 minutes; about 12.5 minutes with the input setting |
 | one det_trip sample | 60 s | 134 to 142 s of one core on the nominal sample at each corner |
-| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run D: the conversions and the 90 trip samples alone took 60 minutes on 8 cores, and the two-row history runs at tt follow them; the CPU time is about 15 conversions of 12 minutes, 90 trip samples of 2.3 minutes and 3 history runs of 25 minutes, over 500 minutes |
+| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run D: 77 minutes on 8 cores and 526 minutes of CPU |
 
 Both the conversion and the whole run are over the plan's budgets, and a machine with only two
 cores could not finish the run within CI's 120 minutes. The time goes into evaluating the
