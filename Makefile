@@ -2,7 +2,7 @@ PYTHON ?= python3
 COSIM := build/cosim/sequencer_cosim.so
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all cosim test pytest signoff convert clean
+.PHONY: all cosim test pytest signoff convert crossings mismatch clean
 
 all: cosim
 
@@ -27,6 +27,26 @@ INPUT ?= 0.27
 
 convert: cosim
 	CONVERSION_INPUTS="$(INPUT)" signoff sim signoff/helder.toml conversion --corner tt
+
+# the shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_high ss_hot_low ff_cold_high ff_hot_low tt_passives_slow tt_passives_fast
+CROSSING_BENCHES := bias_start hold_settle int1_step int2_loop quantizer_check phases_check det_charge
+JOBS ?= 2
+
+crossings: cosim
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1: signoff sim failed" >> build/crossings/failed.txt'
+	cat build/crossings/*.log | grep -E '^(row|[a-z0-9_]+ [a-z_]+[ :])' > build/crossings/summary.txt
+	cat build/crossings/summary.txt
+	test ! -e build/crossings/failed.txt || { cat build/crossings/failed.txt; exit 1; }
+
+# the five inputs at tt over five fixed mismatch seeds, outside CI
+SEEDS ?= 5
+
+mismatch: cosim
+	signoff sim signoff/helder.toml conversion --corner tt --samples $(SEEDS) --out build/mismatch 2>&1 | tee build/mismatch.log
 
 clean:
 	rm -rf build
