@@ -46,7 +46,8 @@ crossings: cosim
 SEEDS ?= 5
 
 mismatch: cosim
-	signoff sim signoff/helder.toml conversion --corner tt --samples $(SEEDS) --out build/mismatch 2>&1 | tee build/mismatch.log
+	signoff sim benches/mismatch.toml conversion --corner tt --samples $(SEEDS) -j $(JOBS) --out build/mismatch \
+	  > build/mismatch.log 2>&1; status=$$?; cat build/mismatch.log; exit $$status
 
 clean:
 	rm -rf build
