@@ -24,7 +24,7 @@ cst strobe 0 30f
 .nodeset v(xdut.a1n)={vdd} v(xdut.a2n)={vdd}
 
 .save v(vdd) v(p1) v(p1e) v(p2) v(p2e) v(p1b) v(p1eb) v(p2b) v(p2eb) v(strobe)
-.tran 10p 1400n
+.tran 10p 1400n 0 50p
 
 .control
 set num_threads=1
