@@ -73,7 +73,8 @@ cw4 o2n 0 5f
 
 .control
 save v(o1p) v(o1n) v(p2) v(p2e) i(vsup1) i(vsup2)
-tran 0.05n 1100n 0 0.05n
+* start from zero, because the powered-down integrators give no operating point at ff and -40 C
+tran 0.05n 1100n 0 0.05n uic
 
 * window from phi2 rising to just before p2e falls
 let half = v(p2)[0] + 0.5*(vecmax(v(p2)) - v(p2)[0])
