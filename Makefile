@@ -1,8 +1,11 @@
 PYTHON ?= python3
 COSIM := build/cosim/sequencer_cosim.so
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+INT1_GDS := build/layout/int1.gds
 
-.PHONY: all cosim test pytest signoff convert clean
+.PHONY: all cosim layout test pytest signoff convert clean
 
 all: cosim
 
@@ -15,13 +18,23 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice -b vlnggen -- $(CURDIR)/rtl/sequencer.sv sequencer_cosim.v > vlnggen.log 2>&1
 	test -s $(COSIM) || { cat build/cosim/vlnggen.log; exit 1; }
 
+layout: $(INT1_GDS)
+
+# the script empties build/layout of its own cells first, so a failed run leaves no gds behind
+$(INT1_GDS): layout/int1.tcl layout/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || { cat build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
+	signoff run signoff/int1.toml
 	signoff run signoff/helder.toml
 
-test: pytest signoff
+test: layout pytest signoff
 
 INPUT ?= 0.27
 

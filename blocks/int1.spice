@@ -5,8 +5,6 @@ xmbn vbpl vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xmbd vbpl vbpl vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ wide diode at low overdrive, so the tail and output sources keep headroom at 1.08 V
 xmcs vcasc vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ about 5 uA from the reference
 xmcd vcasc vcasc vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ narrow diode puts the cascode sources one overdrive above ground
-cw_vbpl vbpl vss 3f  $ wire estimate
-cw_vcasc vcasc vss 3f  $ wire estimate
 
 * first stage
 xmt tail vbpl vdd vdd sg13_lv_pmos w=18u l=0.5u ng=3 as=4.08p ad=4.08p ps=25.36u pd=25.36u  $ 30 uA tail, fingers of 6 um at most because the models give one wide finger about 20 % less current
@@ -16,9 +14,6 @@ xmc1 d1 vcasc s1 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd
 xmc2 d2 vcasc s2 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xml1 s1 cm1 vss vss sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ gates track d1 and d2, so the second stage mirrors the load
 xml2 s2 cm1 vss vss sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-cw_tail tail vss 3f  $ wire estimate
-cw_d1 d1 vss 3f  $ wire estimate
-cw_d2 d2 vss 3f  $ wire estimate
 
 * second stage
 xm5 outn d1 vss vss sg13_lv_nmos w=6.6u l=0.5u ng=2 as=2.244p ad=1.122p ps=14.56u pd=7.28u  $ 30 uA, gm sets the second pole
@@ -29,8 +24,6 @@ xrz1 d1 z1 vss rppd w=0.5u l=9u b=0  $ nulling resistor, a little above 1/gm of 
 xrz2 d2 z2 vss rppd w=0.5u l=9u b=0
 xcc1 z1 outn cap_cmim w=10.75u l=10.75u  $ 175 fF miller capacitor
 xcc2 z2 outp cap_cmim w=10.75u l=10.75u
-cw_outp outp vss 5f  $ wire estimate
-cw_outn outn vss 5f  $ wire estimate
 
 * first-stage common mode
 * cr1 is emptied in phi2 and put across d and cm1 in phi1, so cm1 follows the mean of d1 and d2
@@ -50,7 +43,6 @@ xs2bn r2b p1 cm1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xs2bp r2b p1b cm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs2cn r2a p2 r2b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs2cp r2a p2b r2b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cw_cm1 cm1 vss 2f  $ wire estimate
 
 * output common mode
 xcm2c1 outp cmc2 cap_cmim w=3.6u l=3.6u  $ 20 fF each side
@@ -73,13 +65,10 @@ xs4cn r4a p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xs4cp r4a p2b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs4dn r4b p2 vbpl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs4dp r4b p2b vbpl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cw_cmc2 cmc2 vss 3f  $ wire estimate
 
 * integrating capacitors
 xci1 vgp outp cap_cmim w=13.29u l=13.29u  $ 267 fF
 xci2 vgn outn cap_cmim w=13.29u l=13.29u
-cw_vgp vgp vss 3f  $ wire estimate
-cw_vgn vgn vss 3f  $ wire estimate
 
 * sampling and dac capacitors
 xcs1 tp bsp cap_cmim w=5.11u l=5.11u  $ 40 fF
@@ -90,12 +79,6 @@ xst1 tp p1e vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xst2 tn p1e vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsv1 tp p2e vgp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ in the loop, low resistance keeps its pole far out
 xsv2 tn p2e vgn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cw_tp tp vss 3f  $ wire estimate
-cw_tn tn vss 3f  $ wire estimate
-cw_bsp bsp vss 3f  $ wire estimate
-cw_bsn bsn vss 3f  $ wire estimate
-cw_bdp bdp vss 2f  $ wire estimate
-cw_bdn bdn vss 2f  $ wire estimate
 
 * input samplers, closed in phi1 while rst is low
 * plain transmission gates, because a bootstrap takes its boost charge from the floating holds
@@ -109,8 +92,6 @@ xsi1n bsp ck hr vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xsi1p bsp ckb hr vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsi2n bsn ck hs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsi2p bsn ckb hs vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cw_ck ck vss 2f  $ wire estimate
-cw_ckb ckb vss 2f  $ wire estimate
 
 * bottom plates joined in phi2
 xsjn bsp p2 bsn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ ends near vcm, where the gate is weakest, and small for the hold droop
