@@ -32,7 +32,7 @@ SETTLED = 0.01
 WAKE_LINES = {
     "vbn": "v(xcol.vbn)",
     "vbp": "v(xcol.vbp)",
-    "int1_tail": "@n.xcol.xint1.xmt.nsg13_lv_pmos[ids]",
+    "int1_supply": "i(v.xcol.vint1)",
     "int2_tail": "@n.xcol.xint2.xmt.nsg13_lv_pmos[ids]",
 }
 
@@ -267,7 +267,7 @@ def deck_text(point, rows, stop=None, cap=None):
 
 
 def settle_time(folder, t_pd, row):
-    """Moment after t_pd from which the bias lines and both tail currents stay within 1 % of final.
+    """Moment after t_pd from which the bias lines, the int1 supply and the int2 tail current stay within 1 % of final.
 
     Each line is read once a cycle, 2 ns before the rising clock edge, where the switched
     capacitors are quiet.

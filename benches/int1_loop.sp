@@ -3,6 +3,7 @@ int1 loop gain in the integrating phase, loaded by int2
 
 * supplies and references
 vdd vdd 0 {vdd}
+vsup1 vdd vdd1 0
 vcms vcms 0 {vcm}
 rcm vcms vcm 100
 ccm vcm 0 100p
@@ -41,7 +42,7 @@ xchs hs 0 cap_cmim w=51.6u l=51.6u
 
 * bias, both integrators, quantizer input pair as the load of int2
 xbias vdd 0 pd_n vbn vbp bias
-xint1 vdd 0 hr hs vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o1p o1n int1
+xint1 vdd1 0 hr hs vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o1p o1n int1
 xint2 vdd 0 o1p o1n vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o2p o2n int2
 xqp 0 o2p 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xqn 0 o2n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -92,9 +93,10 @@ icm 0 xint1.cmc2 dc 0 ac 0
 
 .control
 op
-let itail_ua = @n.xint1.xmt.nsg13_lv_pmos[ids]*1e6
+* the supply current stands in for the tail current, since the extracted devices are renumbered
+let iint1_ua = i(vsup1)*1e6
 let vocm_v = (v(o1p) + v(o1n))/2
-echo "itail_ua = $&itail_ua"
+echo "iint1_ua = $&iint1_ua"
 echo "vocm_v = $&vocm_v"
 
 * no loop is cut: one injection at the controlling node and one at the output give the two-node

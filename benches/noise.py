@@ -13,8 +13,10 @@ from measure import noise, spice  # noqa: E402
 PERIOD = 100e-9
 VCM = 0.55
 VCMI = 0.30
-SAMPLING = {"p": ("xcs1", "xcd1"), "n": ("xcs2", "xcd2")}
-INTEGRATING = {"p": "xci1", "n": "xci2"}
+# capacitors by name in a schematic, by their two nets in an extracted netlist
+SAMPLING = {"p": (("xcs1", "tp bsp"), ("xcd1", "tp bdp")), "n": (("xcs2", "tn bsn"), ("xcd2", "tn bdn"))}
+INTEGRATING = {"p": ("xci1", "vgp outp"), "n": ("xci2", "vgn outn")}
+SWITCH_LENGTH = "0.13u"
 SHOT = ("igs", "igd", "ibs", "ibd")
 TAIL_MIN_UA = 1.0
 VOCM_TOLERANCE = 0.1
@@ -25,7 +27,16 @@ LOWEST = 100.0
 
 def capacitors(netlist, cell, area, perimeter):
     """Sampling, input and integrating capacitance of one integrator, each side."""
-    def value(name):
+    parts = noise.instances(netlist, cell)
+
+    def value(entry):
+        name, nets = entry
+        if name not in parts:
+            found = [other for other, (nodes, model, _) in parts.items()
+                     if model == "cap_cmim" and " ".join(nodes) == nets]
+            if len(found) != 1:
+                raise ValueError(f"{cell} has {len(found)} capacitors from {nets}")
+            name = found[0]
         return noise.cmim_capacitance(*noise.cmim_size(netlist, cell, name), area, perimeter)
 
     sides = {}
@@ -38,10 +49,16 @@ def capacitors(netlist, cell, area, perimeter):
 def sorted_devices(netlist, cell):
     """Noise vector stems of the cell's MOS switches (xs*), other MOS and rppd resistors."""
     switches, others, resistors = [], [], []
-    for name, (_, model, _) in sorted(noise.instances(netlist, cell).items()):
+    parts = noise.instances(netlist, cell)
+
+    # an extracted netlist renumbers its devices, so there every minimum-length device counts as a
+    # switch; the logic gates then join the switches, and their noise does not reach the summing nodes
+    named = any(name.startswith("xs") for name in parts)
+    for name, (_, model, params) in sorted(parts.items()):
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             stem = f"onoise_n.x{cell}.{name}.n{model}"
-            (switches if name.startswith("xs") else others).append(stem)
+            switch = name.startswith("xs") if named else params.get("l") == SWITCH_LENGTH
+            (switches if switch else others).append(stem)
         elif model == "rppd":
             resistors.append(f"onoise_n.x{cell}.{name}.nr1")
     if not switches or not others or not resistors:
@@ -96,7 +113,8 @@ def deck_text(point, netlist, sides):
         "xchs hs 0 cap_cmim w=51.6u l=51.6u",
         "",
         "xbias vdd 0 pd_n vbn vbp bias",
-        "xint1 vdd 0 hr hs vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o1p o1n int1",
+        "vsup1 vdd vdd1 0",
+        "xint1 vdd1 0 hr hs vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o1p o1n int1",
         "xint2 vdd 0 o1p o1n vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o2p o2n int2",
         "xqp 0 o2p 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "xqn 0 o2n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
@@ -132,11 +150,11 @@ def deck_text(point, netlist, sides):
         "",
         ".control",
         "op",
-        "let itail_ua = @n.xint1.xmt.nsg13_lv_pmos[ids]*1e6",
+        "let iint1_ua = i(vsup1)*1e6",
         "let vocm_v = (v(o1p) + v(o1n))/2",
         "let itail2_ua = @n.xint2.xmt.nsg13_lv_pmos[ids]*1e6",
         "let vocm2_v = (v(o2p) + v(o2n))/2",
-        'echo "itail_ua = $&itail_ua"',
+        'echo "iint1_ua = $&iint1_ua"',
         'echo "vocm_v = $&vocm_v"',
         'echo "itail2_ua = $&itail2_ua"',
         'echo "vocm2_v = $&vocm2_v"',
@@ -199,7 +217,7 @@ def main():
         values = spice.run(deck, point["dir"])
         if "Transient op" in (point["dir"] / "noise.log").read_text(errors="replace"):
             raise RuntimeError("the operating point needed ngspice's transient fallback")
-        for name in ("itail_ua", "vocm_v", "itail2_ua", "vocm2_v"):
+        for name in ("iint1_ua", "vocm_v", "itail2_ua", "vocm2_v"):
             if name not in values:
                 raise RuntimeError(f"ngspice printed no {name}")
         first = integrator(point, sides, "int1")
@@ -207,11 +225,11 @@ def main():
     except (OSError, ValueError, RuntimeError) as trouble:
         raise SystemExit(f"noise: {trouble}")
 
-    print(f"itail_ua = {values['itail_ua']:.3f}")
+    print(f"iint1_ua = {values['iint1_ua']:.3f}")
     print(f"vocm_v = {values['vocm_v']:.4f}")
     print(f"itail2_ua = {values['itail2_ua']:.3f}")
     print(f"vocm2_v = {values['vocm2_v']:.4f}")
-    for tail, vocm in (("itail_ua", "vocm_v"), ("itail2_ua", "vocm2_v")):
+    for tail, vocm in (("iint1_ua", "vocm_v"), ("itail2_ua", "vocm2_v")):
         if values[tail] < TAIL_MIN_UA or abs(values[vocm] - VCM) > VOCM_TOLERANCE:
             raise SystemExit(f"noise: dead operating point ({tail} {values[tail]:.2f}, {vocm} {values[vocm]:.3f})")
 

@@ -241,3 +241,37 @@ Fix
   its count by 112/256 and subtracts 508 so that the ideal loop still puts -0.6 to +0.6 V on
   codes 2 to 1018 with an LSB of 1.18 mV. On two inputs at tt the decay then reads 1.007 and
   1.018 times the model's.
+
+Wiring of the first int1 layout
+-------------------------------
+
+Symptom
+  The first drawn int1 matched its schematic, but int1_step at tt read 46.4 ns with both outputs
+  at the supply. A second cut with grounded shields between the tracks read 40.6 ns with the
+  output common mode at 0.69 V.
+
+Cause
+  Every net that left its channel ran to a metal2 column at the left edge of the block, so its
+  tracks crossed the whole width. The floating nodes of the switched-capacitor common-mode loops
+  (cm1, cmc2 and the refresh plates) then carried 30 to 40 fF to their neighbours, against 10 to
+  20 fF of drawn capacitance. The shields traded that coupling for 100 to 200 fF to ground on
+  the same nodes.
+
+Fix
+  The devices of each function sit in one zone that lines up across the rows and with its
+  capacitors, and every net that joins channels does so on a metal4 column beside its pins. The
+  tracks of sensitive nets are ordered so that neighbours do not overlap in x. The floating
+  nodes now carry 17 to 32 fF in all.
+
+Gate vias of narrow devices
+---------------------------
+
+Symptom
+  Magic's own check found metal2 and via1 spacing errors inside every 0.5 um device.
+
+Cause
+  The kit's generator puts the gate via of a narrow device 0.1 um from its drain vias.
+
+Fix
+  The generator draws no gate via (viagate 0). The gate is taken 0.65 um down on metal1 and
+  changes layer below the device.

@@ -14,9 +14,9 @@ set pitch 0.56
 set gap 0.4
 set x0 1.0
 
-# zones: A first-stage common mode, B output common mode, C amplifier and its input switches,
-# D input samplers, E dac and its logic
-set zones {A B C D E}
+# zones, left to right: B output common mode, C amplifier and its input switches, A first-stage
+# common mode, D input samplers, E dac and its logic
+set zones {B C A D E}
 
 # devices: name pmos|nmos|rppd width_per_finger length fingers {diffusion nets left to right} gate_nets
 set row(na) {
@@ -203,68 +203,68 @@ set caps(cb) {
 
 # tracks of each channel from the bottom up: sensitive nets next to the devices and apart from each other
 set tracks(ns_g) {rst qb q pdb pd_n p2rb p2r p2e p2b p2 p1e p1b p1 gnp gnn ck}
-set tracks(ns_sd) {vgp vgn cm1 cmc2 r1a r2a r3a r1b r2b r3b tp r4a tn r4b bsp d1 bsn d2 hr hs bdp outp bdn outn vss vbpl vcm vcmi vrefn ck ckb gnn gnp gpn gpnm gpp gppm p2r p2rb pdb rstb}
-set tracks(na_g) {rst vcasc vbn z1 z2 d1 d2 cm1}
-set tracks(na_sd) {d1 vbpl d2 vcasc s2 vss outp - outn - s1}
+set tracks(ns_sd) {vgp cm1 cmc2 vgn r1a r3a r4a r1b bsp r3b d1 r2a r4b bdp r2b outp bdn bsn d2 vbpl hr vss tp hs vcm outn vcmi vrefn tn - ck ckb gnn gnp gpn gpnm gpp gppm p2r p2rb pdb rstb}
+set tracks(na_g) {rst vcasc z2 - - d1 - - d2 vbn z1 cm1}
+set tracks(na_sd) {d1 vbpl vss d2 s1 - outp vcasc - - outn - - s2}
 set tracks(ps_g) {rstb rst qb q pd_n p2rb p2r p2b p1b gpp gpn ckb ck}
-set tracks(ps_sd) {cm1 cmc2 r1a r2b r3a r1b r3b r2a r4a bsp r4b bsn d1 hr d2 hs bdp outp bdn outn vdd vbpl vcm vrefp ck ckb gckm gnn gnnm gnp gnpm gp2rm gpn gpp p2r p2rb pdb rstb}
-set tracks(pb_g) {rstb vbpl vbp cmc2}
-set tracks(pb_sd) {d1 vbpl d2 vcasc vdd outp - outn tail}
-set tracks(pa_g) {tail - vgn - vgp}
-set tracks(pa_sd) {d1 - d2 - tail}
-set tracks(cs) {vss bdn outn bdp outp bsn d2 bsp d1 tn r4b tp r4a r3b r2b r3a r1b r2a r1a cmc2 cm1}
-set tracks(cb) {vgp vgn z1 z2 outp vss outn}
+set tracks(ps_sd) {cm1 cmc2 bsp r1a r3a r4a r1b r3b bsn r2b r4b d1 r2a hs bdp d2 hr bdn outp vdd vcm outn vrefp - vbpl - ck ckb gckm gnn gnnm gnp gnpm gp2rm gpn gpp p2r p2rb pdb rstb}
+set tracks(pb_g) {rstb vbpl - vbp cmc2}
+set tracks(pb_sd) {d1 vbpl vcasc vdd - d2 tail - outp - - outn}
+set tracks(pa_g) {tail - - vgn - - vgp}
+set tracks(pa_sd) {d1 - - d2 - - tail}
+set tracks(cs) {bdn - - bdp - - bsn vss outn bsp d2 outp tn r2b d1 r4b r1b r3b r4a r2a r3a r1a tp cmc2 cm1}
+set tracks(cb) {vgp vgn vss - z1 z2 - outp - - outn}
 
 # metal4 column of every net with tracks in more than one channel: net x
 set column {
     bdn 114
     bdp 110.5
-    bsn 78
-    bsp 75.5
-    ck 71.5
-    ckb 73.5
-    cm1 8.5
-    cmc2 36
-    d1 48
-    d2 58.5
-    gnn 126.5
-    gnp 122.5
-    gpn 127.5
-    gpp 121.5
-    hr 74.5
-    hs 79
-    outn 53
-    outp 50
-    p1b 28
-    p2b 30
+    bsn 99
+    bsp 96
+    ck 87
+    ckb 90
+    cm1 60
+    cmc2 17.5
+    d1 45
+    d2 51
+    gnn 132.5
+    gnp 126.5
+    gpn 135.5
+    gpp 123.5
+    hr 93
+    hs 102
+    outn 42
+    outp 48
+    p1b 72
+    p2b 69
     p2r 120.5
-    p2rb 125
-    pd_n 43.5
-    pdb 46.5
-    q 123.5
-    qb 128.5
-    r1a 3.5
-    r1b 4.5
-    r2a 9.5
-    r2b 7.5
-    r3a 22
-    r3b 23.5
-    r4a 31
-    r4b 29
-    rst 70.5
-    rstb 63
-    tail 49
-    tn 72.5
-    tp 62
-    vbpl 42.5
-    vcasc 52
-    vcm 76.5
-    vdd 57
-    vgn 51
-    vgp 45.5
-    vss 69.5
-    z1 44.5
-    z2 59.5
+    p2rb 129.5
+    pd_n 27
+    pdb 30
+    q 117.5
+    qb 138.5
+    r1a 57
+    r1b 63
+    r2a 78
+    r2b 75
+    r3a 3.5
+    r3b 6.5
+    r4a 13.5
+    r4b 10.5
+    rst 84
+    rstb 54
+    tail 29.5
+    tn 81
+    tp 66
+    vbpl 24
+    vcasc 39
+    vcm 76
+    vdd 38
+    vgn 36
+    vgp 33
+    vss 70
+    z1 29
+    z2 54.5
 }
 
 proc um {v} { return [expr {round($v*200.0)/200.0}] }
