@@ -35,7 +35,7 @@ def capacitors(netlist, cell, area, perimeter):
             found = [other for other, (nodes, model, _) in parts.items()
                      if model == "cap_cmim" and " ".join(nodes) == nets]
             if len(found) != 1:
-                raise ValueError(f"{cell} has {len(found)} capacitors from {nets}")
+                raise ValueError(f"{cell} has no capacitor {name}, and {len(found)} from {nets}")
             name = found[0]
         return noise.cmim_capacitance(*noise.cmim_size(netlist, cell, name), area, perimeter)
 

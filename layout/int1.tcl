@@ -289,7 +289,10 @@ proc generate {name kind w l nf} {
     } elseif {$kind eq "cap"} {
         magic::gencell sg13g2::cap_cmim $name w $w l $l
     } else {
-        magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 viagate 0
+        # vias over a fifth of a wide finger only, so that its metal2 couples less to the next finger
+        set cover [expr {$w >= 2 ? 20 : 100}]
+        magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 viagate 0 \
+            viasrc $cover viadrn $cover
     }
     select cell $name
     set bb [box values]

@@ -24,7 +24,10 @@ blocks/column.spice joins the blocks, the sequencer and the transistor drivers o
 
 ## Results
 
-Figures come from the schematic's transistors, as no block is drawn yet. Run D is `signoff run
+Figures come from the schematic's transistors, except in run F, where int1 is drawn and
+extracted (First integrator layout, in doc/) and the other blocks are still schematics. Run F is
+`signoff run signoff/int1.toml -j 2` for settle and `signoff sim signoff/helder.toml int1_loop
+--corner C` for the loop rows, on the commit that drew int1. Run D is `signoff run
 signoff/helder.toml` in a clean clone of commit ed55554 on 2026-12-22, the rehearsal of CI. Run E
 is `signoff sim signoff/helder.toml BENCH --corner C` on the commit that landed the block (det_charge
 and det_amp at 8dc5ce4, int1_step and int1_loop at 4898ce0, noise, powerdown and int1_step at tt
@@ -41,13 +44,13 @@ no conversion yet.
 | conversion_corners | 4 LSB | 0.000 LSB | not run (input setting) | 0.000 LSB | D | open |
 | wake | 1000 ns | 900.2 ns | not run | 899.7 ns | D | open |
 | active_current | 600 uA | 193.0 uA | | | D | met |
-| settle, int1 full-scale step to 0.1 % | 45 ns | 7.27 ns | 19.2 ns | 6.26 ns | E | met on the schematic |
+| settle, int1 full-scale step to 0.1 % | 45 ns | 14.4 ns | 19.6 ns | 14.6 ns | F | met, open until bias, int2 and drivers are drawn |
 | trip_rise, mean +/- 3 sigma | 14 to 26 mV | 13.2 to 25.2 mV | 15.5 to 22.8 mV | 9.0 to 27.3 mV (28 samples) | D | open |
 | trip_fall, mean +/- 3 sigma | 14 to 26 mV | 11.4 to 26.0 mV | 9.9 to 28.0 mV | 11.0 to 29.0 mV (28 samples) | D | open |
 | detector_charge, worst of an event and a repeat row | 2 pC | 1.14 pC | 0.82 pC | 1.87 pC | D | met |
 | powerdown, 25 C, clock running | 200 nA | 7.0 nA | | | E | met |
 | powerdown at 105 C | reported | 147 nA | | | E | stretch |
-| int1_pm, int1_cm_pm | 60, 45 deg | 75.8, 104.3 deg | 77.8, 102.8 deg | 73.3, 107.1 deg | D | met |
+| int1_pm, int1_cm_pm | 60, 45 deg | 66.0, 96.2 deg | 67.6, 95.2 deg | 63.4, 99.2 deg | F | met |
 | int2_pm, int2_cm_pm | 60, 45 deg | 74.0, 109.9 deg | 78.8, 109.7 deg | 72.5, 111.2 deg | D | met |
 | detector_pm | 60 deg | 87.8 deg | 89.5 deg | 89.3 deg | D | met |
 | model_match | 2 LSB | | | | | open, no model yet |
@@ -77,8 +80,8 @@ Rows of the project's own:
 | row_spread, one input after each row history | 1 code | not measured, a run stops on a time step | | | D | open |
 | trip_rise_hr, trip_fall_hr | 14 to 26 mV | 13.6 to 24.9, 11.3 to 27.3 mV | 15.6 to 31.7, 12.4 to 33.6 mV | 9.6 to 26.9, 10.3 to 30.0 mV | D | open |
 | trip_search, every sample turns back inside its range | 1 | 30 of 30 | 30 of 30 | 28 of 30, two stop on a time step | D | open |
-| int1 DC gain | 60 dB | 62.0 dB | 64.7 dB | 56.4 dB | D | open |
-| int1 current | 180 uA at tt | 106.8 uA | | | E | met |
+| int1 DC gain | 60 dB | 62.1 dB | 64.7 dB | 56.4 dB | F | open |
+| int1 current | 180 uA at tt | 104.3 uA | | | F | met |
 | phase non-overlap, early phase | 1 to 2 ns | 1.36, 1.31 ns | 1.94, 1.84 ns | 1.07, 1.09 ns | D | met |
 | hold settling, hold leakage | 0.12 mV, 2 mV | 0.0002, 0.016 mV | 0.0001, 0.001 mV | 0.010, 0.25 mV | D | met |
 
@@ -91,10 +94,12 @@ after it started. Every item that failed is on signoff/pending now.
 | Command | What it does |
 |---|---|
 | `make convert INPUT=0.27` | builds the sequencer library and converts one input (V, default 0.27) as the first row after power-down release at the typical corner, printing the input it sampled, its code and the ideal code; about 12 minutes of one core |
-| `make test` | runs the pytest tests, then `signoff run signoff/helder.toml` whole |
+| `make layout` | draws int1 with Magic into build/layout/int1.gds, a few seconds |
+| `make test` | draws int1, runs the pytest tests, then `signoff run` on signoff/int1.toml and signoff/helder.toml whole |
 
 The project needs the sign-off command `signoff`, installed on the build machine, together with
-ngspice 45 with OSDI, Verilator, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only
+ngspice 45 with OSDI, Verilator, Icarus Verilog, Magic, KLayout's Python module and the IHP SG13G2
+kit under `$PDK_ROOT`. Only
 SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN means that everything
 that failed is on the open list, signoff/pending, which CI prints.
 
@@ -106,8 +111,9 @@ that failed is on the open list, signoff/pending, which CI prints.
 | benches/ | ngspice decks, the conversion command bench and the bench pixel model |
 | rtl/, tb/ | sequencer, its d_cosim wrapper and its row bench |
 | measure/ | Python measures (ideal transfer, fit, settling, charge, noise), with tests in tests/ |
-| signoff/ | configuration, the locked limits copy and the open list |
-| doc/ | design review, design failures and the trip attempts |
+| layout/ | the Magic script that draws int1, the GDS touch-up and the plot script |
+| signoff/ | configurations (helder.toml for the column, int1.toml for the drawn int1), the locked limits copy and the open list |
+| doc/ | design review, design failures, the trip attempts and the int1 layout |
 
 ## Simulation settings
 
