@@ -1,8 +1,6 @@
-# int1 drawn from the kit's device generators: rows of devices split into zones that line up
-# across the rows, metal3 tracks in the channels between rows, metal4 columns between channels
-set outdir [expr {[info exists env(INT1_LAYOUT_DIR)] ? $env(INT1_LAYOUT_DIR) : "build/layout"}]
-file mkdir $outdir
-cd $outdir
+# the script writes its own cells only, so it clears them first and never builds on an older run
+file mkdir build/layout
+cd build/layout
 foreach old [glob -nocomplain *.mag int1.gds] { file delete $old }
 snap internal
 load int1 -silent
