@@ -39,10 +39,11 @@ E     DAC switches and their logic                             xcd1/2 (shared wi
 Each pin reaches its net's Metal3 track in the adjacent channel on a Metal2 stub, and a net that
 spans several channels joins them on one Metal4 column near its pins. The tracks of a channel are
 listed bottom up in the script, with the sensitive nets nearest the devices and ordered so that no
-two of them overlap in x within two tracks. Metal4 columns of sensitive nets stand 3 um apart. A
-gate leaves its device on Metal1 and changes layer 0.6 um below it, because the generator's own
-gate via sits 0.1 um from the drain vias of a 0.5 um device. Wide fingers carry vias over a fifth
-of their length only, which keeps their Metal2 short.
+two of them overlap in x within two tracks. Two Metal4 columns that overlap in height stand 3 um
+apart, or 1 um where one of them is a supply or reference. A gate leaves its device on Metal1 and
+changes layer 0.5 um below its contact, because the generator's own gate via sits 0.1 um from the
+drain vias of a 0.5 um device. Fingers of 2 um and more carry vias over a fifth of their length
+only, which keeps their Metal2 short.
 
 Matching
 --------
@@ -135,3 +136,14 @@ int1_supply_guard at 30 to 300 uA) in place of the tail current, and the convers
 for int1's supply current, through the 0 V source vint1 in the column, to settle before it
 counts the wake time. The noise bench finds the sampling, DAC and integrating capacitors of an
 extracted int1 by their nets, and takes every minimum-length device there as a switch.
+
+Compaction attempt
+------------------
+
+Each zone is as wide as its widest row or capacitor group, which leaves the amplifier's rows
+alone in their band. A trial that let each small capacitor group run on over the next zone cut
+the block to 108 um by 187 um (20,230 um2), with LVS and DRC clean and the same wiring on the
+floating nodes, but settle rose to 25.1 ns at tt, 25.9 ns at ss_cold and 33.9 ns at ff_hot (run
+with `signoff run signoff/int1.toml -j 1`). In the trial the DAC plates, the sampling plates and
+the holds carried 1.7 to 2.9 fF to logic nets, against 0.3 to 1.1 fF in the adopted layout, which
+is the likely cause. The trial was not adopted.
