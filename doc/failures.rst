@@ -261,7 +261,7 @@ Fix
   The devices of each function sit in one zone that lines up across the rows and with its
   capacitors, and every net that joins channels does so on a metal4 column beside its pins. The
   tracks of sensitive nets are ordered so that neighbours do not overlap in x. The floating
-  nodes now carry 17 to 32 fF in all.
+  nodes now carry 16 to 30 fF in all.
 
 Gate vias of narrow devices
 ---------------------------
