@@ -147,3 +147,10 @@ floating nodes, but settle rose to 25.1 ns at tt, 25.9 ns at ss_cold and 33.9 ns
 with `signoff run signoff/int1.toml -j 1`). In the trial the DAC plates, the sampling plates and
 the holds carried 1.7 to 2.9 fF to logic nets, against 0.3 to 1.1 fF in the adopted layout, which
 is the likely cause. The trial was not adopted.
+
+The conversion bench was started once on the extracted int1 (`make convert INPUT=0.27`, tt). Its
+landing run took 68 minutes of one core, and the run was stopped during the conversion itself, so
+it gave no code and no wake time. The same landing run on the schematic (`--schematic`) ran 39
+minutes before it started again with its step capped, so the two runs give no fair comparison of
+run time. The noise bench at tt read 223.3 uV on the extracted int1 (`signoff sim
+signoff/helder.toml noise --corner tt`).
