@@ -241,3 +241,53 @@ Fix
   its count by 112/256 and subtracts 508 so that the ideal loop still puts -0.6 to +0.6 V on
   codes 2 to 1018 with an LSB of 1.18 mV. On two inputs at tt the decay then reads 1.007 and
   1.018 times the model's.
+
+Input setting at ss_cold
+------------------------
+
+Symptom
+  At ss_cold the Newton passes of the input setting diverged (reset and diode drains of 5.7 V
+  and 0.42 V), and the bench pixel's signal level stopped near 0.74 V on the column, so the
+  end inputs (+/-0.54 V, levels of 0.28 and 0.82 V) could not be set.
+
+Cause
+  The pixel's reset, preset and transfer gates were driven at vpix (2.97 V). Within their
+  windows the floating diffusion and the photodiode charge only to about a threshold below the
+  gate, and a 10 mV step of the diode drain then moved the signal level by 0.3 mV. At DC the
+  same pixel reaches 1.19 V, because subthreshold conduction completes the charge given time.
+
+Fix
+  The bench drives the three gates from a rail 0.8 V above vpix, as a boosted row driver does.
+  At ss_cold the pixel deck then sets all five inputs with slopes of 0.68 to 0.84 against the
+  drains.
+
+Landing at ss_cold
+------------------
+
+Symptom
+  With the boosted gates, the column's own first cycles at ss_cold put the levels 12 to 37 mV
+  from those of the pixel deck, where the single landing correction had left under 5 mV at tt.
+
+Cause
+  Not run apart. The pixel deck has no detector and no int1 samplers on the holds, and the
+  column line settles more slowly at -40 C.
+
+Fix
+  A landing correction of more than 10 mV is followed by another landing run, up to three in
+  all. At ss_cold the second landing lay within 1.3 mV of the nominal levels.
+
+Retry read as a failure
+-----------------------
+
+Symptom
+  At ss_cold the -0.54 V conversion stopped with a time step too small at 0.802 us, inside the
+  supply ramp, and went through when run again with the step capped at 9.7 ns. The bench then
+  printed every figure of its three inputs, yet signoff reported the bench as not measured.
+
+Cause
+  The note of the retry on the error output quoted ngspice's own message, and signoff reads any
+  line with "Timestep too small" in a command's output as a failure of the whole command.
+
+Fix
+  The note names the deck and the instant of the stop in words of the bench's own. A deck that
+  stops on every step setting still fails the bench with ngspice's message.

@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 import threading
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
@@ -28,10 +29,12 @@ def run(deck, folder):
         with LOCK:
             RUNNING.add(process)
         try:
-            returncode = process.wait()
+            _, status, usage = os.wait4(process.pid, 0)
+            returncode = process.returncode = os.waitstatus_to_exitcode(status)
         finally:
             with LOCK:
                 RUNNING.discard(process)
+    print(f"{deck}: {usage.ru_utime + usage.ru_stime:.1f} s of CPU", file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
     problems = FAILURES.findall(text)
     if returncode != 0 or problems:
