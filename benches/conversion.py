@@ -25,7 +25,7 @@ VCOLUMN_BIAS = 1.1
 BOOST = 0.8
 LANDING = 5e-3
 LANDINGS = 3
-REPEAT_LANDING = 0.01
+REPEAT_LANDING = 0.04
 RETRY_CAPS = (9.7e-9, 8.3e-9)
 PASSES = 2
 NUDGE = 0.01
@@ -202,17 +202,17 @@ def drains_for(point, inputs):
 
 
 def corrected(point, folder, u, drains, slope, cap=None):
-    """Drains moved by what the column's own first 13 cycles show, with the same time steps.
+    """Drains moved by what the column's own first cycles show, up to the signal sample.
 
-    tstep alone caps the step in both decks, so the full run repeats these cycles exactly. A
-    correction of over REPEAT_LANDING is checked by another landing run, because at ss_cold the
-    column's levels sit up to 40 mV from the pixel deck's and the slopes bend that far out.
+    tstep alone caps the step in both decks, so the full run repeats these cycles exactly. The
+    column's levels sit 12 to 37 mV from the pixel deck's, and one correction leaves under 2 mV;
+    a correction of over REPEAT_LANDING is checked by another landing run.
     """
     folder.mkdir(exist_ok=True)
     target = np.array([VCM + u / 2, VCM - u / 2])
     for landing in range(LANDINGS):
         deck = folder / f"landing{landing}.sp"
-        deck.write_text(deck_text(point, [(drains, False)], stop=rising(13), cap=cap))
+        deck.write_text(deck_text(point, [(drains, False)], stop=signal_at() + 10e-9, cap=cap))
         values = spice.run(deck, folder)
         try:
             levels = np.array([values["col_reset"], values["col_signal"]])
@@ -260,7 +260,9 @@ def deck_text(point, rows, stop=None, cap=None):
         f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
         * [f"v{name}s {name}s 0 {value}\nr{name} {name}s {name} 100\nc{name} {name} 0 100p"
            for name, value in (("vcm", 0.55), ("vcmi", 0.30), ("vrefp", 0.95), ("vrefn", 0.15), ("vth", 0.63))],
-        f"vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)",
+        "* the clock starts once the supply has ramped, since a clock edge at 0.8 us of the ramp stopped",
+        "* ss_cold decks on a time step (doc/failures.rst)",
+        f"vclk clks 0 pulse(0 {vdd} {RAMP + 50e-9:g} 1n 1n 49n 100n)",
         "rclk clks clk 50",
         f"vrstn rst_n 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 1e-9:g} {vdd})",
         f"vrow row 0 {strobes}",

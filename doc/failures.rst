@@ -273,8 +273,9 @@ Cause
   column line settles more slowly at -40 C.
 
 Fix
-  A landing correction of more than 10 mV is followed by another landing run, up to three in
-  all. At ss_cold the second landing lay within 1.3 mV of the nominal levels.
+  The bench corrects the drains by the first landing's levels, which left under 2 mV on every
+  input at ss_cold and on +0.27 V at tt, and runs another landing (three in all at most) only
+  after a correction of over 40 mV.
 
 Retry read as a failure
 -----------------------
@@ -291,3 +292,38 @@ Cause
 Fix
   The note names the deck and the instant of the stop in words of the bench's own. A deck that
   stops on every step setting still fails the bench with ngspice's message.
+
+Clock during the supply ramp
+----------------------------
+
+Symptom
+  At ss_cold two decks with different drains (the full run of -0.54 V and a landing run of
+  +0.27 V) stopped with a time step too small at 0.802 us, 1 ns after a falling clock edge,
+  inside the 1 us supply ramp.
+
+Cause
+  The clock source swung to the full vdd from 50 ns on, while the supply of the clock driver and
+  of every control driver was still ramping, and its edges reached the sequencer through the
+  input bridge.
+
+Fix
+  The clock starts at 1.05 us, on the settled supply, with its edges at the same instants as
+  before. The landing run of +0.27 V at ss_cold then ran uncapped in 41 s of CPU against 52 s,
+  and its levels moved by 0.1 mV.
+
+Looser tolerances, second attempt
+---------------------------------
+
+Symptom
+  The full deck of +0.27 V at tt with its drains fixed sampled 0.2698 V with reltol = 1e-4. With
+  reltol = 3e-4 it sampled 0.2585 V and stopped with a time step too small at 10.26 us, and with
+  reltol = 1e-3 it sampled 0.2386 V and stopped at 7.55 us.
+
+Cause
+  The floating diffusion's level follows the step sequence (see Floating diffusion and time
+  steps), and the looser settings took fewer Newton iterations through the stops that KLU and
+  reltol = 1e-4 pass.
+
+Fix
+  Not adopted. No code could be compared with that of reltol = 1e-4, so the conversion keeps the
+  signoff header's tolerances.
