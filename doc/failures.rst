@@ -320,9 +320,9 @@ Symptom
   reltol = 1e-3 it sampled 0.2386 V and stopped at 7.55 us.
 
 Cause
-  The floating diffusion's level follows the step sequence (see Floating diffusion and time
-  steps), and the looser settings took fewer Newton iterations through the stops that KLU and
-  reltol = 1e-4 pass.
+  Not run apart. The floating diffusion's level follows the step sequence (see Floating
+  diffusion and time steps), which a looser reltol changes, and the stops are of the kind
+  described under Time step too small at logic events.
 
 Fix
   Not adopted. No code could be compared with that of reltol = 1e-4, so the conversion keeps the

@@ -28,18 +28,20 @@ Figures come from the schematic's transistors, as no block is drawn yet. Run D i
 signoff/helder.toml` in a clean clone of commit ed55554 on 2026-12-22, the rehearsal of CI. Run E
 is `signoff sim signoff/helder.toml BENCH --corner C` on the commit that landed the block (det_charge
 and det_amp at 8dc5ce4, int1_step and int1_loop at 4898ce0, noise, powerdown and int1_step at tt
-at f8377ba; phases_check at 5b12a57). A row marked open is on signoff/pending with its reason.
+at f8377ba; phases_check at 5b12a57). Run F is two runs of `signoff sim signoff/helder.toml
+conversion --corner ss_cold` on commit c8d1c43, the first with -0.54, 0 and +0.54 V and the second
+with -0.27 and +0.27 V set in CONVERSION_INPUTS, and its fit takes the five inputs together. A row
+marked open is on signoff/pending with its reason.
 
-At tt and at ff_hot all five inputs converted as the first row after power-down release, landed
-within 1.5 mV of their nominal values, and decoded on the ideal incremental transfer after the
-gain and offset fit. At ss_cold the bench pixel cannot reach the end inputs, so that corner has
-no conversion yet.
+At every corner all five inputs converted as the first row after power-down release and landed
+within 1.5 mV of their nominal values. At tt and at ff_hot they decoded on the ideal incremental
+transfer after the gain and offset fit, and at ss_cold within 2.06 LSB of it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | State |
 |---|---|---|---|---|---|---|
 | conversion_typ, five DC inputs | 2 LSB | 0.000 LSB | | | D | met |
-| conversion_corners | 4 LSB | 0.000 LSB | not run (input setting) | 0.000 LSB | D | open |
-| wake | 1000 ns | 900.2 ns | not run | 899.7 ns | D | open |
+| conversion_corners | 4 LSB | 0.000 LSB | 2.057 LSB (F) | 0.000 LSB | D | met |
+| wake | 1000 ns | 900.2 ns | 901.4 ns (F) | 899.7 ns | D | met |
 | active_current | 600 uA | 193.0 uA | | | D | met |
 | settle, int1 full-scale step to 0.1 % | 45 ns | 7.27 ns | 19.2 ns | 6.26 ns | E | met on the schematic |
 | trip_rise, mean +/- 3 sigma | 14 to 26 mV | 13.2 to 25.2 mV | 15.5 to 22.8 mV | 9.0 to 27.3 mV (28 samples) | D | open |
@@ -54,25 +56,27 @@ no conversion yet.
 | logic rows | | | | | | open, not built yet |
 | noise, estimate | 250 uV | 230.8 uV | 189.2 uV | 267.6 uV | D | stretch, missed at ff_hot |
 
-The five codes at tt (run D) against the ideal transfer of the input each run sampled:
+The five codes at tt (run D) and at ss_cold (run F) against the ideal transfer of the input each
+run sampled:
 
-| Nominal input | Sampled input | Code | Ideal code |
-|---|---|---|---|
-| -0.54 V | -0.53994 V | 63 | 53 |
-| -0.27 V | -0.27191 V | 284 | 279 |
-| 0 V | -0.00153 V | 507 | 509 |
-| +0.27 V | +0.26993 V | 731 | 739 |
-| +0.54 V | +0.53896 V | 952 | 966 |
+| Nominal input | Sampled input, tt | Code, tt | Ideal code, tt | Sampled input, ss_cold | Code, ss_cold | Ideal code, ss_cold |
+|---|---|---|---|---|---|---|
+| -0.54 V | -0.53994 V | 63 | 53 | -0.54005 V | 62 | 53 |
+| -0.27 V | -0.27191 V | 284 | 279 | -0.27021 V | 285 | 281 |
+| 0 V | -0.00153 V | 507 | 509 | -0.00016 V | 505 | 510 |
+| +0.27 V | +0.26993 V | 731 | 739 | +0.27001 V | 731 | 739 |
+| +0.54 V | +0.53896 V | 952 | 966 | +0.54006 V | 951 | 967 |
 
-The fitted gain is 0.972 at tt and 0.966 at ff_hot, so a code step is 1.21 mV at the input.
+The fitted gain is 0.972 at tt, 0.972 at ss_cold and 0.966 at ff_hot, so a code step is 1.21 mV
+at the input.
 
 Rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | State |
 |---|---|---|---|---|---|---|
-| conversion_gain, fitted against the ideal transfer | 0.95 to 1.05 | 0.972 | not run | 0.966 | D | open |
-| hold_droop_cm, over the 96 counted cycles | 10 mV | 0.53 mV | not run | 0.94 mV | D | open |
-| hold_droop_gain, decay against the model's | 0.97 to 1.03 | 1.045 | not run | 1.040 | D | open |
+| conversion_gain, fitted against the ideal transfer | 0.95 to 1.05 | 0.972 | 0.972 (F) | 0.966 | D | met |
+| hold_droop_cm, over the 96 counted cycles | 10 mV | 0.53 mV | 0.58 mV (F) | 0.94 mV | D | met |
+| hold_droop_gain, decay against the model's | 0.97 to 1.03 | 1.045 | 1.048 (F) | 1.040 | D | open |
 | detector_kick, auto-zero step on hr | 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | D | met |
 | row_spread, one input after each row history | 1 code | not measured, a run stops on a time step | | | D | open |
 | trip_rise_hr, trip_fall_hr | 14 to 26 mV | 13.6 to 24.9, 11.3 to 27.3 mV | 15.6 to 31.7, 12.4 to 33.6 mV | 9.6 to 26.9, 10.3 to 30.0 mV | D | open |
@@ -116,15 +120,18 @@ signoff sets. Benches whose circuits hold charge on nodes with no DC path by des
 powered-down detector, the open holds, the switched-capacitor nodes) add `.option rshunt`, 1 TOhm
 or 10 TOhm to ground on every node, which leaks about 1 pA a node or less.
 
-The conversion bench starts from a discharged circuit on a 1 us supply ramp (`uic`), and each
-input is the first row after power-down release. It sets xtrtol = 7, since ngspice otherwise
-cuts the truncation tolerance to 1 for any XSPICE device, and solves with KLU, which went through
-time steps at which Sparse stopped. A deck that still stops with a time step too small runs once
-more with its step capped at 9.7 ns, and the bench says so on its error output. Each input is
-set in the row's own timing, first on pixels driving their holds, then by the column's own first
-13 cycles, and the full run fails unless the input it samples lies within 5 mV of the nominal
-value. Looser charge and current tolerances cut a conversion to a third of its time but moved
-its code, so they are not used (doc/failures.rst).
+The conversion bench starts from a discharged circuit on a 1 us supply ramp (`uic`), with the
+clock starting once the supply has settled, and each input is the first row after power-down
+release. It sets xtrtol = 7, since ngspice otherwise cuts the truncation tolerance to 1 for any
+XSPICE device, and solves with KLU, which went through time steps at which Sparse stopped. A deck
+that still stops with a time step too small runs again with its step capped at 9.7 ns and then
+at 8.3 ns, and the bench notes each retry on its error output. The bench pixel's reset, preset
+and transfer gates swing to 0.8 V above vpix, as from a boosted row driver, since at ss_cold
+gates at vpix leave the column short of the 0.82 V that the end inputs need. Each input is set
+in the row's own timing, first on pixels driving their holds, then by the column's own first
+cycles up to the signal sample, and the full run fails unless the input it samples lies within
+5 mV of the nominal value. Looser tolerances moved the sampled input and stopped on time steps,
+so they are not used (doc/failures.rst).
 
 ## Budgets
 
