@@ -18,7 +18,7 @@ VCM = 0.55
 PERIOD = 100e-9
 EDGE = 50.5e-9
 ROW_START = 20
-ROW_CYCLES = 120
+ROW_CYCLES = 123
 RAMP = 1e-6
 RELEASE = 1.5e-6
 VCOLUMN_BIAS = 1.1
@@ -42,6 +42,8 @@ WAKE_LINES = {
 
 
 def rising(k, row=0):
+    """Rising clock edge k of a row. Rows start three idle cycles after the sequencer's 120, because
+    every two-row deck with rows 120 cycles apart stopped on a time step at cycle 22 of its second row."""
     return EDGE + (ROW_START + row * ROW_CYCLES + k) * PERIOD
 
 

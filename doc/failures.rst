@@ -327,3 +327,24 @@ Cause
 Fix
   Not adopted. No code could be compared with that of reltol = 1e-4, so the conversion keeps the
   signoff header's tolerances.
+
+Row history stops at cycle 22 of the second row
+-----------------------------------------------
+
+Symptom
+  Every two-row deck of the row history at tt (equal, after a rise and after a fall) stopped with
+  a time step too small at 16.2503 us, 0.3 ns into the rising clock edge of cycle 22 of its
+  second row, with Sparse and with KLU and with different drains. Before the stop KLU warned of a
+  singular matrix at an internal gate node in int2 and at the pixel follower's bulk, and the
+  poly resistors warned of voltages beyond their model's vmax. With its first row at +0.6 V, the
+  deck after a fall also stopped at 5.362 us in its first row, at that instant again when run
+  once more.
+
+Cause
+  Not found. A stop at one instant in decks of different inputs and solvers belongs to the
+  timing of the deck, not to the state of one input's circuit.
+
+Fix
+  The bench starts its rows 123 cycles apart, three idle cycles after the sequencer's 120. The
+  equal and after-rise decks then ran past the second row's cycle 22 with no step cap, and the
+  deck after a fall went through 5.362 us with its step capped at 9.7 ns.
