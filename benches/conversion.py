@@ -42,8 +42,12 @@ WAKE_LINES = {
 
 
 def rising(k, row=0):
-    """Rising clock edge k of a row. Rows start three idle cycles after the sequencer's 120, because
-    every two-row deck with rows 120 cycles apart stopped on a time step at cycle 22 of its second row."""
+    """Rising clock edge k of a row.
+
+    Rows start three idle cycles after the sequencer's 120. Every two-row deck with rows 120 cycles
+    apart stopped on a time step at cycle 22 of its second row, and with 123 three runs of four got
+    past it (doc/failures.rst).
+    """
     return EDGE + (ROW_START + row * ROW_CYCLES + k) * PERIOD
 
 

@@ -345,6 +345,11 @@ Cause
   timing of the deck, not to the state of one input's circuit.
 
 Fix
-  The bench starts its rows 123 cycles apart, three idle cycles after the sequencer's 120. The
-  equal and after-rise decks then ran past the second row's cycle 22 with no step cap, and the
-  deck after a fall went through 5.362 us with its step capped at 9.7 ns.
+  Not complete. The bench starts its rows 123 cycles apart, three idle cycles after the
+  sequencer's 120, and a deck that stops runs again with its step capped at 9.7 ns, then at
+  8.3 ns. Three of four runs then got past the second row's cycle 22, and the deck after a rise
+  ran to its end with no cap. The equal deck stopped at 24.350 us, and the deck after a fall
+  stopped at 19.150 us when capped at 9.7 ns and at 16.5503 us, cycle 22 of its second row
+  again, when capped at 8.3 ns. The stop at cycle 22 therefore follows the row's own timing
+  rather than the instant, and every stop of these runs fell at the start of a rising clock
+  edge, where the clock source puts a breakpoint.

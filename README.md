@@ -78,7 +78,7 @@ Rows of the project's own:
 | hold_droop_cm, over the 96 counted cycles | 10 mV | 0.53 mV | 0.58 mV (F) | 0.94 mV | D | met |
 | hold_droop_gain, decay against the model's | 0.97 to 1.03 | 1.045 | 1.048 (F) | 1.040 | D | open |
 | detector_kick, auto-zero step on hr | 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | D | met |
-| row_spread, one input after each row history | 1 code | not measured, a run stops on a time step | | | D | open |
+| row_spread, one input after each row history | 1 code | not measured, two of its three decks stop on time steps | | | | open |
 | trip_rise_hr, trip_fall_hr | 14 to 26 mV | 13.6 to 24.9, 11.3 to 27.3 mV | 15.6 to 31.7, 12.4 to 33.6 mV | 9.6 to 26.9, 10.3 to 30.0 mV | D | open |
 | trip_search, every sample turns back inside its range | 1 | 30 of 30 | 30 of 30 | 28 of 30, two stop on a time step | D | open |
 | int1 DC gain | 60 dB | 62.0 dB | 64.7 dB | 56.4 dB | D | open |
