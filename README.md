@@ -137,11 +137,14 @@ so they are not used (doc/failures.rst).
 
 | Quantity | Plan | Measured |
 |---|---|---|
-| one conversion run (one row, one input) | 10 minutes of one core | 646 s and 655 s of one core at tt with KLU on two inputs run alone, about 11 minutes; about 12.5 minutes with the input setting |
+| one conversion run (one row, one input) | 10 minutes of one core | +0.27 V at tt: 808 s of CPU at commit c8d1c43 (pixel decks 5 s, two landing runs 51 and 49 s, full run 703 s), 884 s at commit a527f86 (pixel decks 5 s, one landing run 46 s, full run 833 s) on a machine loaded to 21 runs on 8 cores; 0 V at ss_cold: 939 s at c8d1c43 (full run 810 s) |
 | one det_trip sample | 60 s | 134 to 142 s of one core on the nominal sample at each corner |
 | whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run D: 77 minutes on 8 cores and 526 minutes of CPU |
 
 Both the conversion and the whole run are over the plan's budgets, and a machine with only two
 cores could not finish the run within CI's 120 minutes. The time goes into evaluating the
-transistors at about 500 accepted steps in each clocked cycle (the design review's measurement),
-and no looser tolerance kept the codes (doc/failures.rst). Both misses are on signoff/pending.
+transistors at about 500 accepted steps in each clocked cycle (the design review's measurement).
+At tt the landing deck of +0.27 V took 8.7 s of CPU to the end of the supply ramp, 19.1 s to the
+row's start and 41.5 s to the first converting cycle, so the input setting is under a tenth of a
+conversion and the full run's 105 clocked cycles are the rest. No looser tolerance kept the
+sampled input or ran through (doc/failures.rst). Both misses are on signoff/pending.
