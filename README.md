@@ -70,6 +70,10 @@ run sampled:
 The fitted gain is 0.972 at tt, 0.972 at ss_cold and 0.966 at ff_hot, so a code step is 1.21 mV
 at the input.
 
+With the bench of commit a527f86 (boosted pixel gates, clock from the settled supply, one landing
+run) the +0.27 V input at tt sampled +0.26832 V and converted to 729 against an ideal 737, the
+same distance from the ideal code as in run D.
+
 Rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | State |
