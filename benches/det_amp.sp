@@ -1,4 +1,4 @@
-detector gain-of-four side r, loop gain while comparing
+detector gain-of-eight side r, loop gain while comparing
 
 * supplies and references
 vdd vdd 0 {vdd}

@@ -89,8 +89,8 @@ xc10 hdr xr cap_cmim w=3.65u l=3.65u  $ cin, four units of 20.6 fF
 xc11 hdr xr cap_cmim w=3.65u l=3.65u
 xc12 hdr xr cap_cmim w=3.65u l=3.65u
 xc13 hdr xr cap_cmim w=3.65u l=3.65u
-xc14 outr xr cap_cmim w=3.65u l=3.65u  $ cf, one unit
-xc15 ctr xr cap_cmim w=3.65u l=3.65u  $ ct, one unit; a vth step of 80 mV trips at 20 mV
+xc14 outr xr cap_cmim w=2.56u l=2.56u  $ cf, half a unit (10.3 fF), so the stage gain of eight halves the output and latch offsets referred to the input
+xc15 ctr xr cap_cmim w=3.65u l=3.65u  $ ct, one unit; a vth step of 80 mV trips at 20 mV whatever cf is
 xm36 ctr thnb vcmt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm37 ctr thn vcmt vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm38 ctr thn vth vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -127,7 +127,7 @@ xc20 hs xs cap_cmim w=3.65u l=3.65u
 xc21 hs xs cap_cmim w=3.65u l=3.65u
 xc22 hs xs cap_cmim w=3.65u l=3.65u
 xc23 hs xs cap_cmim w=3.65u l=3.65u
-xc24 outs xs cap_cmim w=3.65u l=3.65u
+xc24 outs xs cap_cmim w=2.56u l=2.56u
 xc25 cts xs cap_cmim w=3.65u l=3.65u
 xm56 cts thpb vcmt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm57 cts thp vcmt vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -151,8 +151,8 @@ cw22 cts vss 2f  $ wire estimate
 * rise latch
 xm70 tr sr tr2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ stacked tail leaks little between strobes
 xm69 tr2 sr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm71 pr1 outs tr vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 um2 each, kept small because they load the amplifier; the offset reaches the input divided by the stage gain
-xm72 pr2 outr tr vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm71 pr1 outs tr vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 um2 each, so the outputs settle the threshold steps before the strobes; the stage gain of eight divides the larger offset
+xm72 pr2 outr tr vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm73 or1 or2 pr1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long latch pairs, their mismatch adds to the input offset
 xm74 or2 or1 pr2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm75 or1 or2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -181,8 +181,8 @@ xm88 nr2 rise vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 * fall latch
 xm90 tf sf tf2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm89 tf2 sf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm91 pf1 outr tf vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as the rise latch
-xm92 pf2 outs tf vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm91 pf1 outr tf vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as the rise latch
+xm92 pf2 outs tf vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm93 of1 of2 pf1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm94 of2 of1 pf2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm95 of1 of2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -241,3 +241,22 @@ Fix
   its count by 112/256 and subtracts 508 so that the ideal loop still puts -0.6 to +0.6 V on
   codes 2 to 1018 with an LSB of 1.18 mV. On two inputs at tt the decay then reads 1.007 and
   1.018 times the model's.
+
+Trip search stops at a latch strobe
+-----------------------------------
+
+Symptom
+  Under the 10 ns step cap, det_trip samples 8 and 21 at ff_hot stopped with a time step too
+  small at node vcm (62.15 and 206 us), and so did the gain-of-eight detector's sample 1 at tt
+  on a shortened deck (29.15 us).
+
+Cause
+  Not found. The ff_hot stop lies 0.3 ns into the input ramp of the sf driver, before sf moves,
+  with every node inside the rails. gmin, abstol, itl4 and KLU left it at the same instant, and
+  with vcm defined last the message names node rise, so the named node only marks the first
+  equation that fails. A step sequence that differs from the start goes through.
+
+Fix
+  det_trip caps the step at 5 ns, which ran each of the three stopped samples past its stop, at
+  about a quarter more CPU than the 10 ns cap.
+

@@ -34,11 +34,41 @@ ss_cold and 3.3 and 3.0 mV at ff_hot, with 18 of 90 samples stopped by a time st
        often at the search floor, because the larger latch load slows the 160 mV settle of
        the stage. Two samples stopped with a time step too small.
      - rejected
+   * - 4
+     - Stage gain of eight: cf halved to 10.3 fF (xc14, xc24 2.56 um square), so the output
+       and latch offsets reach the input divided by about twice as much. Screened on seeds 1 to
+       6 at tt with the signoff header by hand, on det_trip with its 15 repeat rows left out
+       (about 75 s a sample), against attempt 1 on the same deck and seeds.
+     - Rise sigma 0.88 mV against 1.66 mV, fall sigma 2.15 mV against 3.33 mV. The fall mean fell
+       from 18.5 to 17.2 mV, and the fall on hr read up to 3.5 mV above the fall on hs.
+     - kept as the base of attempts 5 and 6
+   * - 5
+     - Attempt 4 with the amplifier current doubled (xm33, xm53 16 um by 1 um), to settle the
+       160 mV differential step of cycle 11 before the fall strobe. Same screen. Charge through
+       `signoff sim signoff/helder.toml det_charge det_amp --corner ff_hot,tt`.
+     - Rise sigma 1.02 mV, fall sigma 1.60 mV, means 18.7 and 20.2 mV. The doubled current alone
+       moved the falls of seeds 1, 4 and 5 up by 2 to 4 mV. q_pc 1.54 pC at tt and 2.50 pC at
+       ff_hot, where each amplifier takes 0.81 pC a row.
+     - rejected, detector charge over 2 pC
+   * - 6
+     - Attempt 4 with the latch input pairs at 1 um by 1 um (xm71, xm72, xm91, xm92), which
+       halves the load that the threshold steps must settle at no cost in charge. Same screen.
+     - Rise sigma 0.82 mV, fall sigma 2.22 mV, means 18.5 and 19.2 mV. Seed 1 stopped with a time
+       step too small under the 10 ns step cap and ran to the end under a 5 ns cap.
+     - kept, run over 30 samples (attempt 7)
 
-A breakdown at tt puts the output offset after the auto-zero at about 0.86 mV and the latch at
-about 1.25 mV referred to the input, which leaves about 1.5 mV not yet attributed. The next step
-is offset storage ahead of the latch or a preamplifier, within the 2 pC a row that the
-specification allows.
+A breakdown at tt put the output offset after the auto-zero at about 0.86 mV and the latch at
+about 1.25 mV referred to the input, which left about 1.5 mV not attributed. The screens of
+attempts 4 to 6 place much of the rest in the fall decision. Seed 1 reads 13.75 mV for the fall
+against 19.25 mV for the rise, and it reads 16.75 mV with the mismatch of the fall latch turned off
+(mm_ok=0 on xm89 to xm100), 17.75 mV with the amplifier current doubled and 18.75 mV with no
+mismatch in the detector at all. The fall latch strobes 50 ns after thp opens and thn closes, a
+differential step of 160 mV at the outputs, and 50 ns after the rise latch resets, so its
+decision depends on how far each output has settled. The kit draws its mismatch in instance
+order. mm_ok=0 on xm1 alone, a weak pull-up, moved the held difference at the fall strobe by
+3 mV, so the switch appears to leave out a draw and give every later instance another value.
+Only the last devices of the netlist can be switched off this way, which is why the fall latch,
+and not the amplifiers, was tried.
 
 Search
 ------
@@ -48,18 +78,18 @@ transient, a rising and a falling change on hs and the same on hr. Each search s
 takes six trials in steps of 8 mV down to 0.25 mV, so it reaches 20 plus and minus 15.75 mV. A
 search that never turns back ends on its limit and sets search_ok to 0, which fails the sample in
 the row trip_search. The deck converts two rows before the 15 repeat rows, because the first row
-after the start also settles the detector's copy of hr, and it holds the time step to 10 ns, since
-the default step sequence stopped with a time step too small in the trial rows.
+after the start also settles the detector's copy of hr. It holds the time step to 5 ns, since
+the default step sequence stopped with a time step too small in the trial rows and a 10 ns cap
+still stopped two samples of 30 at ff_hot.
 
 
 Run time of the search
 ~~~~~~~~~~~~~~~~~~~~~~
 
-One sample of det_trip costs 136 s of one core at tt, 134 s at ss_cold and 142 s at ff_hot on the
-nominal sample (`/usr/bin/time signoff sim signoff/helder.toml det_trip --corner X --samples 0`,
-user time, committed deck). That is more than twice the 60 s that a sample may take. The settings
-below were tried on the nominal sample at tt, by hand with the signoff header, and none is
-adopted, so the deck is unchanged.
+One sample of det_trip cost 136 s of one core at tt, 134 s at ss_cold and 142 s at ff_hot on the
+nominal sample under the 10 ns cap (`/usr/bin/time signoff sim signoff/helder.toml det_trip
+--corner X --samples 0`, user time). The plan allows 60 s. The settings below were tried first on
+the nominal sample at tt, by hand with the signoff header.
 
 .. list-table::
    :header-rows: 1
@@ -92,16 +122,57 @@ adopted, so the deck is unchanged.
      - Time step too small at node vcm, 208.9 us, on the den_s edge of a trial row. With KLU it
        ran to the end in 67 s, fall_mv 18.25 mV.
 
-With the 1 us cap the run takes 28,787 accepted and 10,403 rejected time points, and 93 % of the
-time goes to device evaluation. Every row takes about 690 accepted points in its first 1.3 us,
-in ten groups of edges, and one driver edge alone takes about 40, most of them steps of 10 to
-20 ps inside the 1 ns input ramp. The 24 trial rows take 58 % of the points, the 17 rows before
-them 41 %, and the idle parts of the repeat rows under 2 %. Slower (2 ns) or faster (0.1 ns)
-source edges did not reduce the points of a row. The cost therefore follows the number of rows
-and of edges in them, about 2.5 s a row, and 41 rows need about 100 s at the kit's tolerances.
+The later trials below ran on mismatch samples (seed N), by hand with the signoff header, on the
+detector of attempt 1. Each compares the same seeds with the deck under the 10 ns cap, whose
+figures are 19.75, 13.25, 19.75 and 13.25 mV for seed 1 and 18.75, 17.25, 18.75 and 17.25 mV for
+seed 2 (rise, fall, rise on hr, fall on hr).
 
-The figures move by a search step of 0.5 mV under any change of solver or tolerance, so a faster
-deck must be compared with this one sample by sample. Every stop seen named vcm with a step of
-1.25e-18 s on the first step after a detector enable edge, and KLU removed the one that was run
-again with it, which suggests that the stops come from Sparse with the 100 pF reference nodes rather than from the
-circuit. The 10 ns cap avoids them at a cost of about 30 s a sample.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 54
+
+   * - Change
+     - CPU a sample
+     - Result
+   * - 15 repeat rows left out, the search right after the two converting rows
+     - 72 s at tt
+     - 19.25, 13.75, 19.25, 13.75 mV (seed 1) and 18.25, 17.75, 18.25, 17.25 mV (seed 2). Every
+       rise and fall moves one step toward the other, the drift of 15 rows.
+   * - The 15 repeat rows replaced by 180 us with the detector off
+     - 76 s at tt
+     - 18.75, 13.75, 18.75, 14.25 mV (seed 1), further off than leaving the rows out.
+   * - KLU, 10 ns cap
+     - 171 s at tt
+     - 19.75, 13.25, 19.25, 13.75 mV (seed 1). ff_hot seed 8 still stopped at 62.15 us.
+   * - KLU, 100 ns cap
+     - 107 s at tt
+     - tt seed 1 stopped at 233.8 us. ff_hot seed 8 ran to the end in 123 s.
+   * - gmin 1e-11, abstol 1e-11 or itl4 100, 10 ns cap
+     - 25 to 30 s to the stop
+     - ff_hot seed 8 stopped at 62.1503 us each time, as with the committed settings.
+   * - 5 ns cap
+     - 179 s at ff_hot
+     - ff_hot seed 21, which had stopped at 206 us, ran to the end (20.75, 20.25, 20.25,
+       20.75 mV). ff_hot seed 8 ran past its stop to 75 us, where that trial ended. Adopted.
+
+A profile of the committed deck at tt (seed 1, the two converting rows and one trial of each
+search, 31 us, `rusage all`) took 7,114 accepted and 1,551 rejected time points, 29,079 Newton
+iterations and 92 % of its time in device evaluation. A trial row took about 780 points, 40 to
+80 in each of its ten groups of edges and 5 in each idle half cycle. A 12 us row took about
+1,870 under the 10 ns cap, about 1,050 of them in its idle part.
+
+The held difference at the rise strobe of each repeat row (outs minus outr, seed 1) drifts by
+0.10 mV a row at tt and 0.20 mV a row at ff_hot, evenly from the first repeat row to the
+fifteenth, so the state is not settled and no warm-up row can be left out. Replacing the rows by
+idle time of the same length moves the figures further, so the drift comes from the rows'
+switching as well as from leakage. A search that started before the drift of 15 rows would take
+its first decisions on a state with less drift than the fifteenth repeat row, and a large drift
+could then pass falsely. The rows therefore stay, and with them about 41 rows of 2.3 to 3 s each.
+
+Every stop ends at a state that no change of gmin, abstol, itl4 or solver moved. ff_hot seed 8
+stops 0.3 ns into the 1 ns input ramp of the sf driver, before sf itself moves, with every node
+inside the rails. With vcm defined last in the deck the same stop names node rise, so the node
+in the message is only the first one in the matrix that fails to converge. A different step
+sequence from the start (the 5 ns cap) goes through each stop tried. The cap costs about a
+quarter more than the 10 ns cap, so det_trip now takes more than twice the 60 s that the plan
+gives a sample, and the whole CI more than its 200 minutes of CPU.
