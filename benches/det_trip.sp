@@ -114,7 +114,7 @@ cfall fall 0 5f
 .control
 set num_threads=1
 save v(dsr) v(dsf) v(drr) v(drf) v(rise) v(fall) v(xdut.outr) v(xdut.outs)
-tran 10n 241u 0 5n
+tran 10n 241u
 
 * the last update ends 1.45 us into the final row; a search that never turned back ends on a limit
 meas tran sr_end find v(dsr) at=240.99u

@@ -242,21 +242,24 @@ Fix
   codes 2 to 1018 with an LSB of 1.18 mV. On two inputs at tt the decay then reads 1.007 and
   1.018 times the model's.
 
-Trip search stops at a latch strobe
------------------------------------
+Trip search stops at control edges
+----------------------------------
 
 Symptom
   Under the 10 ns step cap, det_trip samples 8 and 21 at ff_hot stopped with a time step too
   small at node vcm (62.15 and 206 us), and so did the gain-of-eight detector's sample 1 at tt
-  on a shortened deck (29.15 us).
+  on a shortened deck (29.15 us). Under a 5 ns cap the gain-of-eight detector's sample 4 at tt
+  stopped at 207.55 us.
 
 Cause
-  Not found. The ff_hot stop lies 0.3 ns into the input ramp of the sf driver, before sf moves,
-  with every node inside the rails. gmin, abstol, itl4 and KLU left it at the same instant, and
-  with vcm defined last the message names node rise, so the named node only marks the first
-  equation that fails. A step sequence that differs from the start goes through.
+  Not found. Every stop seen falls on a control edge at a driver's input, before the driver's
+  output moves: sf for ff_hot sample 8 and for the shortened deck's stop, sr for tt sample 4, and
+  det_en_r or det_en_s in the trials of other step settings. At the ff_hot stop every node is
+  inside the rails. gmin, abstol, itl4
+  and KLU left the ff_hot stop at the same instant, and with vcm defined last the message names
+  node rise, so the named node only marks the first equation that fails.
 
 Fix
-  det_trip caps the step at 5 ns, which ran each of the three stopped samples past its stop, at
-  about a quarter more CPU than the 10 ns cap.
+  None yet. A 5 ns cap ran the three samples above past their stops but stopped another, so the
+  deck keeps its 10 ns cap and a stopped sample fails trip_search.
 

@@ -56,6 +56,17 @@ ss_cold and 3.3 and 3.0 mV at ff_hot, with 18 of 90 samples stopped by a time st
      - Rise sigma 0.82 mV, fall sigma 2.22 mV, means 18.5 and 19.2 mV. Seed 1 stopped with a time
        step too small under the 10 ns step cap and ran to the end under a 5 ns cap.
      - kept, run over 30 samples (attempt 7)
+   * - 7
+     - Attempt 6 through `signoff sim signoff/helder.toml det_trip --corner tt --samples 30 -j 2`
+       on the committed deck (10 ns cap). det_charge and det_amp through `signoff sim
+       signoff/helder.toml det_charge det_amp --corner tt,ss_cold,ff_hot -j 2`.
+     - Samples 24 and 25 stopped with a time step too small (74.05 and 134.15 us, on sr and sf
+       edges of repeat rows). Over the other 28, rise 18.95 mV, sigma 1.09 mV (15.7 to 22.2 mV),
+       fall 19.30 mV, sigma 1.50 mV (14.8 to 23.8 mV), rise on hr 18.89 mV, sigma 0.99 mV (15.9 to
+       21.9 mV), fall on hr 19.93 mV, sigma 1.63 mV (15.0 to 24.8 mV). 142 s of one core a sample.
+       q_pc 1.11, 0.80 and 1.83 pC at tt, ss_cold and ff_hot, kick_hr_mv at most 0.065 mV, pm_deg
+       93.1 to 95.5 deg, flag_event and flag_repeat 1 at each corner.
+     - kept, trip_search missed by the two stops
 
 A breakdown at tt put the output offset after the auto-zero at about 0.86 mV and the latch at
 about 1.25 mV referred to the input, which left about 1.5 mV not attributed. The screens of
@@ -78,9 +89,8 @@ transient, a rising and a falling change on hs and the same on hr. Each search s
 takes six trials in steps of 8 mV down to 0.25 mV, so it reaches 20 plus and minus 15.75 mV. A
 search that never turns back ends on its limit and sets search_ok to 0, which fails the sample in
 the row trip_search. The deck converts two rows before the 15 repeat rows, because the first row
-after the start also settles the detector's copy of hr. It holds the time step to 5 ns, since
-the default step sequence stopped with a time step too small in the trial rows and a 10 ns cap
-still stopped two samples of 30 at ff_hot.
+after the start also settles the detector's copy of hr, and it holds the time step to 10 ns, since
+the default step sequence stopped with a time step too small in the trial rows.
 
 
 Run time of the search
@@ -153,7 +163,12 @@ seed 2 (rise, fall, rise on hr, fall on hr).
    * - 5 ns cap
      - 179 s at ff_hot
      - ff_hot seed 21, which had stopped at 206 us, ran to the end (20.75, 20.25, 20.25,
-       20.75 mV). ff_hot seed 8 ran past its stop to 75 us, where that trial ended. Adopted.
+       20.75 mV), and ff_hot seed 8 ran past its stop to 75 us, where that trial ended. With the
+       detector of attempt 6, tt seed 4 then stopped at 207.55 us, 0.5 ns into the sr edge of
+       the first trial row. Not adopted.
+   * - Exponent of the search step held at 0 or more before the first trial
+     - 26 s to the stop
+     - ff_hot seed 8 stopped at 62.1503 us as before.
 
 A profile of the committed deck at tt (seed 1, the two converting rows and one trial of each
 search, 31 us, `rusage all`) took 7,114 accepted and 1,551 rejected time points, 29,079 Newton
@@ -171,8 +186,9 @@ could then pass falsely. The rows therefore stay, and with them about 41 rows of
 
 Every stop ends at a state that no change of gmin, abstol, itl4 or solver moved. ff_hot seed 8
 stops 0.3 ns into the 1 ns input ramp of the sf driver, before sf itself moves, with every node
-inside the rails. With vcm defined last in the deck the same stop names node rise, so the node
-in the message is only the first one in the matrix that fails to converge. A different step
-sequence from the start (the 5 ns cap) goes through each stop tried. The cap costs about a
-quarter more than the 10 ns cap, so det_trip now takes more than twice the 60 s that the plan
+inside the rails, and the tt stop of attempt 6 sits on the sr edge. The other stops in the
+tables fall on enable edges. With vcm defined last in the deck the same stop names node rise, so the node in the
+message is only the first one in the matrix that fails to converge. A different step sequence
+from the start (the 5 ns cap) went through the three stops tried and stopped elsewhere, so the
+deck keeps its 10 ns cap. det_trip therefore still takes more than twice the 60 s that the plan
 gives a sample, and the whole CI more than its 200 minutes of CPU.
