@@ -141,7 +141,7 @@ echo "repeat_ok = $&repeat_ok"
 let held = v(xdut.outs) - v(xdut.outr)
 meas tran d_first find held at=26.049u
 meas tran d_last find held at=194.049u
-let drift_mv = (d_last - d_first)*1e3/4
+let drift_mv = (d_last - d_first)*1e3/8
 echo "drift_mv = $&drift_mv"
 .endc
 .end

@@ -67,6 +67,15 @@ ss_cold and 3.3 and 3.0 mV at ff_hot, with 18 of 90 samples stopped by a time st
        q_pc 1.11, 0.80 and 1.83 pC at tt, ss_cold and ff_hot, kick_hr_mv at most 0.065 mV, pm_deg
        93.1 to 95.5 deg, flag_event and flag_repeat 1 at each corner.
      - kept, trip_search missed by the two stops
+   * - 8
+     - Attempt 6 through `signoff sim signoff/helder.toml det_trip --corner ff_hot --samples 30 -j 2`.
+     - Every sample ran to the end. Over 30 samples, rise 20.92 mV, sigma 2.14 mV (14.5 to
+       27.3 mV), fall 17.72 mV, sigma 1.87 mV (12.1 to 23.3 mV), rise on hr 21.07 mV, sigma
+       1.90 mV (15.4 to 26.8 mV), fall on hr 17.87 mV, sigma 2.03 mV (11.8 to 24.0 mV). The held
+       difference at the rise strobe drifts by -28.9 to -11.7 mV at the outputs over the 15 repeat
+       rows, against about 3 mV for attempt 1 (seeds 8 and 21), so the searches at rows 16 to 39 read the rise high
+       and the fall low. 149 s of one core a sample.
+     - rows missed at ff_hot; the drift is the next cause to find
 
 A breakdown at tt put the output offset after the auto-zero at about 0.86 mV and the latch at
 about 1.25 mV referred to the input, which left about 1.5 mV not attributed. The screens of
