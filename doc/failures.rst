@@ -387,3 +387,25 @@ Fix
   again, when capped at 8.3 ns. The stop at cycle 22 therefore follows the row's own timing
   rather than the instant, and every stop of these runs fell at the start of a rising clock
   edge, where the clock source puts a breakpoint.
+
+Trip search stops at control edges
+----------------------------------
+
+Symptom
+  Under the 10 ns step cap, det_trip samples 8 and 21 at ff_hot stopped with a time step too
+  small at node vcm (62.15 and 206 us), and so did the gain-of-eight detector's sample 1 at tt
+  on a shortened deck (29.15 us). Under a 5 ns cap the gain-of-eight detector's sample 4 at tt
+  stopped at 207.55 us.
+
+Cause
+  Not found. Every stop seen falls on a control edge at a driver's input, before the driver's
+  output moves: sf for ff_hot sample 8 and for the shortened deck's stop, sr for tt sample 4, and
+  det_en_r or det_en_s in the trials of other step settings. At the ff_hot stop every node is
+  inside the rails. gmin, abstol, itl4
+  and KLU left the ff_hot stop at the same instant, and with vcm defined last the message names
+  node rise, so the named node only marks the first equation that fails.
+
+Fix
+  None yet. A 5 ns cap ran the three samples above past their stops but stopped another, so the
+  deck keeps its 10 ns cap and a stopped sample fails trip_search.
+
