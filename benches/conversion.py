@@ -33,12 +33,41 @@ FIRST_COUNTED = 21
 LAST_COUNTED = 116
 CYCLES = LAST_COUNTED - FIRST_COUNTED + 1
 SETTLED = 0.01
-WAKE_LINES = {
-    "vbn": "v(xcol.vbn)",
-    "vbp": "v(xcol.vbp)",
-    "int1_supply": "i(v.xcol.vint1)",
-    "int2_tail": "@n.xcol.xint2.xmt.nsg13_lv_pmos[ids]",
-}
+
+
+def tail_devices(netlist, cell):
+    """Instances that carry a cell's first-stage tail current (gate vbpl, between vdd and tail).
+
+    A drawn cell's devices are renumbered by its extraction and split into fingers, so they are
+    found by their nets.
+    """
+    names, inside = [], False
+    for line in pathlib.Path(netlist).read_text().lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[0].startswith("x") and words[5] == "sg13_lv_pmos":
+            drain, gate, source = words[1:4]
+            if gate == "vbpl" and {drain, source} == {"vdd", "tail"}:
+                names.append(words[0])
+    if not names:
+        raise RuntimeError(f"no tail device of {cell} in {netlist}")
+    return names
+
+
+def wake_lines(point):
+    """Vectors of each line that must settle after power-down release, summed where a line has several."""
+    lines = {"vbn": ["v(xcol.vbn)"], "vbp": ["v(xcol.vbp)"]}
+    for cell in ("int1", "int2"):
+        lines[f"{cell}_tail"] = [f"@n.xcol.x{cell}.{name}.nsg13_lv_pmos[ids]"
+                                 for name in tail_devices(point["netlist"], cell)]
+    return lines
+
+
+def wake_vectors(point):
+    return " ".join(vector for vectors in wake_lines(point).values() for vector in vectors)
 
 
 def rising(k, row=0):
@@ -250,7 +279,7 @@ def deck_text(point, rows, stop=None, cap=None):
            for hold in ("hr", "hs") for edge, cycle in (("first", FIRST_COUNTED), ("last", LAST_COUNTED + 1))],
         * [f"meas tran row{n}_bit{k} find v(code{k}) at={rising(LAST_COUNTED + 2, n) - 1e-9:.4e}"
            for n in range(len(rows)) for k in range(10)],
-        "wrdata wake.txt " + " ".join(WAKE_LINES.values()),
+        "wrdata wake.txt " + wake_vectors(point),
     ]
     lines = [
         "column conversion on the rows after power-down release",
@@ -281,7 +310,7 @@ def deck_text(point, rows, stop=None, cap=None):
         "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid repeat column",
         ".control",
         "save v(col) v(valid) v(repeat) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)"
-        " v(code7) v(code8) v(code9) v(xcol.pd_n) v(xcol.p1) v(xcol.hr) v(xcol.hs) i(vdd) " + " ".join(WAKE_LINES.values()),
+        " v(code7) v(code8) v(code9) v(xcol.pd_n) v(xcol.p1) v(xcol.hr) v(xcol.hs) i(vdd) " + wake_vectors(point),
         f"tran 10n {stop:.4e}" + (f" 0 {cap:g}" if cap else "") + " uic",
         f"meas tran col_reset find v(col) at={reset_at(last):.4e}",
         f"meas tran col_signal find v(col) at={signal_at(last):.4e}",
@@ -294,19 +323,25 @@ def deck_text(point, rows, stop=None, cap=None):
     return "\n".join(lines) + "\n"
 
 
-def settle_time(folder, t_pd, row):
-    """Moment after t_pd from which the bias lines, the int1 supply and the int2 tail current stay within 1 % of final.
+def settle_time(point, folder, t_pd, row):
+    """Moment after t_pd from which the bias lines and both tail currents stay within 1 % of final.
 
     Each line is read once a cycle, 2 ns before the rising clock edge, where the switched
-    capacitors are quiet.
+    capacitors are quiet. The fingers of a tail are summed by magnitude, since an extracted
+    finger may have its drain and source exchanged.
     """
+    lines = wake_lines(point)
+    count = sum(len(vectors) for vectors in lines.values())
     table = np.loadtxt(folder / "wake.txt", ndmin=2)
-    if table.shape[1] != 2 * len(WAKE_LINES):
-        raise RuntimeError(f"wake.txt has {table.shape[1]} columns, expected {2 * len(WAKE_LINES)}")
+    if table.shape[1] != 2 * count:
+        raise RuntimeError(f"wake.txt has {table.shape[1]} columns, expected {2 * count}")
     instants = np.array([rising(k, row) - 2e-9 for k in range(12, LAST_COUNTED + 1)])
-    latest = t_pd
-    for column, name in enumerate(WAKE_LINES):
-        values = np.interp(instants, table[:, 2 * column], table[:, 2 * column + 1])
+    latest, column = t_pd, 0
+    for vectors in lines.values():
+        values = np.zeros(len(instants))
+        for _ in vectors:
+            values += np.abs(np.interp(instants, table[:, 2 * column], table[:, 2 * column + 1]))
+            column += 1
         latest = max(latest, waves.settled_from(instants, values, SETTLED))
     return latest
 
@@ -332,7 +367,7 @@ def convert(point, folder, u, rows, landing=LANDING, cap=None):
     sampled = values["col_reset"] - values["col_signal"]
     if landing is not None and abs(sampled - u) > landing:
         raise RuntimeError(f"input {u:+.2f} V landed at {sampled:+.4f} V on the column, over {landing * 1e3:g} mV off")
-    awake = max(values["t_phi1"], settle_time(folder, values["t_pd"], last))
+    awake = max(values["t_phi1"], settle_time(point, folder, values["t_pd"], last))
     codes = [sum(1 << k for k in range(10) if values[f"row{n}_bit{k}"] > vdd / 2) for n in range(len(rows))]
     inputs = [values[f"row{n}_reset"] - values[f"row{n}_signal"] for n in range(last)] + [sampled]
     return {

@@ -34,9 +34,7 @@ xdrst vdd vss lrst rst driver
 xbias vdd vss pd_n vbn vbp bias
 xholds vdd vss col shr shs hr hs holds
 xphases vdd vss clkd run p1 p1e p2 p2e p1b p1eb p2b p2eb strobe phases
-* int1 is drawn, so its devices are renumbered after extraction; its supply current is read here instead
-vint1 vdd vdd_int1 0
-xint1 vdd_int1 vss hr hs vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o1p o1n int1
+xint1 vdd vss hr hs vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o1p o1n int1
 xint2 vdd vss o1p o1n vrefp vrefn vcm vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb q qb rst pd_n vbn vbp o2p o2n int2
 xquant vdd vss o2p o2n strobe q qb quantizer
 xdet vdd vss hr hs vcm vth den_r den_s az thp thn sr sf rise fall detector

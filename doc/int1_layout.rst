@@ -130,11 +130,13 @@ drivers are drawn, since signoff judges a row by every block that its bench hold
 Benches on the extracted netlist
 --------------------------------
 
-Extraction renumbers the devices, so no bench probes a device inside int1. int1_loop and the
-noise bench read int1's supply current at the operating point (iint1_ua, guarded by the row
-int1_supply_guard at 30 to 300 uA) in place of the tail current, and the conversion bench waits
-for int1's supply current, through the 0 V source vint1 in the column, to settle before it
-counts the wake time. The noise bench finds the sampling, DAC and integrating capacitors of an
+Extraction renumbers the devices and splits them into fingers. int1_loop and the noise bench
+read int1's supply current at the operating point (iint1_ua, guarded by the row
+int1_supply_guard at 30 to 300 uA) in place of the tail current. The conversion bench finds the
+fingers of int1's tail device in the netlist by their nets (gate vbpl, between vdd and tail) and
+waits for the sum of their currents to settle before it counts the wake time. A 0 V source in
+int1's supply, tried first for that purpose, made the column's landing deck take ten times its
+CPU time (over 440 s against 40 s at tt), so the column has none. The noise bench finds the sampling, DAC and integrating capacitors of an
 extracted int1 by their nets, and takes every minimum-length device there as a switch.
 
 Compaction attempt
