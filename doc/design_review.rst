@@ -149,7 +149,9 @@ L1 to L7.
        samples stopped. The spread misses its rows.
      - high
      - det_trip searches on hr and on hs over 20 +/- 15.75 mV, fails a sample that ends on a
-       limit, and caps its step so every sample runs. No design change for the spread yet.
+       limit, and caps its step so every sample runs. A gain-of-eight stage with lighter latch
+       inputs cut the tt spread to 1.0 to 1.6 mV but drifted at ff_hot and departs from the
+       specification's gain-of-four stage, so it was not adopted (Trip spread attempts, 4 to 8).
      - trip_rise, trip_fall, trip_rise_hr, trip_fall_hr, trip_search (30 samples at every
        corner), listed in signoff/pending while the spread misses
    * - L4
@@ -157,7 +159,8 @@ L1 to L7.
        fail.
      - medium
      - wake_ns is the later of the first counted phi1 and the cycle from which both bias lines and
-       both OTA tail currents stay within 1 % of their values at the end of the conversion.
+       both OTA tail currents stay within 1 % of their values at the end of the conversion. The
+       drawn int1's tail fingers are found in its extracted netlist by their nets.
      - conversion (wake_ns), tests/test_waves.py (settled_from)
    * - L5
      - Two-row conversions cost 25 to 30 minutes of one core each, and a whole CI 60 to 100

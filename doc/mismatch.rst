@@ -1,0 +1,48 @@
+Conversion over mismatch seeds
+=============================
+
+`make mismatch` converts the five bench inputs at tt on the nominal models and then on the kit's
+mismatch models with seeds 1 to 5, each input as the first row after power-down release, through
+a stretch row of its own configuration (benches/mismatch.toml). It runs outside CI, because one
+seed costs five conversions.
+
+Run M1
+------
+
+Run M1 is `make mismatch JOBS=3` at the lowest scheduling priority, on commit 26f14bb (the
+conversion bench with boosted pixel gates, int1 on its schematic with wire loads), from 00:31 to
+01:44 on 2026-12-23, while other work loaded the machine. No seed gave a code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Result
+   * - nominal
+     - All five inputs converted: codes 63, 284, 507, 731 and 952 against ideal codes 53, 279,
+       509, 739 and 966, gain 0.9728, 0.000 LSB after the fit. hold_gain_ratio 1.044.
+   * - 1
+     - The 0 V input stopped on a time step at 6.350 us and ran again with the step capped.
+       The -0.54 V input's full run was then ended by a signal (exit -9) at 01:29, the minute
+       at which another run on the machine was stopped by name, so the seed gave no code.
+   * - 2
+     - The +0.27 V and +0.54 V inputs stopped on a time step (8.050 and 7.050 us) and ran again
+       capped. The -0.27 V input landed at -0.2616 V on the column, 8.4 mV off, and failed the
+       5 mV landing check.
+   * - 3
+     - Ended by a signal during its first landing run at 01:29, as seed 1.
+   * - 4
+     - The 0 V input's landing run stopped on a time step at its start, twice, and the seed was
+       ended by a signal at 01:30, as seed 1.
+   * - 5
+     - The 0 V input stopped on a time step at 6.350 us and ran again capped. The -0.54 V input
+       landed at -0.5329 V, 7.1 mV off, and failed the landing check.
+
+Findings
+--------
+
+The landing check failed on two of five seeds. The bench corrects the pixel drains once from the
+column level of a landing run and repeats the landing only after a correction of more than
+40 mV. With mismatch, one correction of less than 40 mV left 7 to 8 mV, so the landing must repeat
+until it lies within 5 mV. Three seeds were lost to signals from outside the bench and must run
+again. The set is on the open list until all five seeds convert.
