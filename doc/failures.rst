@@ -409,3 +409,35 @@ Fix
   None yet. A 5 ns cap ran the three samples above past their stops but stopped another, so the
   deck keeps its 10 ns cap and a stopped sample fails trip_search.
 
+
+Supply ammeter in the column
+----------------------------
+
+Symptom
+  With int1 drawn, the conversion's landing deck took over 440 s of CPU at tt, against 40 s
+  before, on the extracted and on the schematic int1 alike.
+
+Cause
+  A 0 V source in int1's supply, added to read its current for the wake time. The same deck
+  without it took 40 s.
+
+Fix
+  The source is gone. The bench finds the fingers of int1's tail device in the netlist by their
+  nets and sums their currents.
+
+Extracted bottom plates share with the holds
+--------------------------------------------
+
+Symptom
+  On the extracted int1, the +0.27 V input at tt sampled +0.2686 V and converted to 674 against
+  an ideal 738 (731 on the schematic), and hold_gain_ratio read 1.728 against 1.045 on the
+  schematic (`make convert` at commit 68fdfe2, with one retry capped at 9.7 ns).
+
+Cause
+  The drawn bottom-plate nets of the sampling capacitors carry 26 fF each (bsp, bsn), against
+  the 3 fF that the schematic estimated. All of it shares charge with the holds in every phi1,
+  so the holds decay faster than the 47 fF that the ideal transfer and the decimator assume.
+
+Fix
+  Not made yet. The bottom-plate runs must shrink (samplers beside their capacitors), or the
+  ideal transfer and the decimator's scale must take the extracted capacitance.

@@ -104,6 +104,8 @@ after it started. Every item that failed is on signoff/pending now.
 | `make convert INPUT=0.27` | builds the sequencer library and converts one input (V, default 0.27) as the first row after power-down release at the typical corner, printing the input it sampled, its code and the ideal code; about 12 minutes of one core |
 | `make layout` | draws int1 with Magic into build/layout/int1.gds, a few seconds |
 | `make test` | draws int1, runs the pytest tests, then `signoff run` on signoff/int1.toml and signoff/helder.toml whole |
+| `make crossings` | the shortest bench of each block at six crossings of the ranges, outside CI (Crossings of the ranges, in doc/); about 25 minutes of one core |
+| `make mismatch` | the five inputs at tt on the nominal models and on mismatch seeds 1 to 5, outside CI (Conversion over mismatch seeds, in doc/); about 30 conversions |
 
 The project needs the sign-off command `signoff`, installed on the build machine, together with
 ngspice 45 with OSDI, Verilator, Icarus Verilog, Magic, KLayout's Python module and the IHP SG13G2
@@ -121,7 +123,8 @@ that failed is on the open list, signoff/pending, which CI prints.
 | measure/ | Python measures (ideal transfer, fit, settling, charge, noise), with tests in tests/ |
 | layout/ | the Magic script that draws int1, the GDS touch-up and the plot script |
 | signoff/ | configurations (helder.toml for the column, int1.toml for the drawn int1), the locked limits copy and the open list |
-| doc/ | design review, design failures, the trip attempts and the int1 layout |
+| doc/ | design review, design failures, the trip attempts, the int1 layout, the crossings and the mismatch runs |
+| tests/cases/ | the planted faults, each a patch applied to a copy of the project |
 
 ## Simulation settings
 
@@ -141,7 +144,7 @@ gates at vpix leave the column short of the 0.82 V that the end inputs need. Eac
 in the row's own timing, first on pixels driving their holds, then by the column's own first
 cycles up to the signal sample, and the full run fails unless the input it samples lies within
 5 mV of the nominal value. Looser tolerances moved the sampled input and stopped on time steps,
-so they are not used (doc/failures.rst).
+so they are not used (Design failures).
 
 ## Budgets
 
@@ -157,4 +160,4 @@ transistors at about 500 accepted steps in each clocked cycle (the design review
 At tt the landing deck of +0.27 V took 8.7 s of CPU to the end of the supply ramp, 19.1 s to the
 row's start and 41.5 s to the first converting cycle, so the input setting is under a tenth of a
 conversion and the full run's 105 clocked cycles are the rest. No looser tolerance kept the
-sampled input or ran through (doc/failures.rst). Both misses are on signoff/pending.
+sampled input or ran through (Design failures). Both misses are on signoff/pending.
