@@ -432,6 +432,9 @@ Symptom
   On the extracted int1, the +0.27 V input at tt sampled +0.2686 V and converted to 674 against
   an ideal 738 (731 on the schematic), and hold_gain_ratio read 1.728 against 1.045 on the
   schematic (`make convert` at commit 68fdfe2, with one retry capped at 9.7 ns).
+  In run G (a whole run on a clean clone of 68fdfe2) the five inputs decoded within 2.435 LSB at
+  tt, 6.023 LSB at ss_cold and 1.240 LSB at ff_hot after the fit, with fitted gains of 0.806 to
+  0.830, against 0.000 LSB and 0.97 on the schematic in run D.
 
 Cause
   The drawn bottom-plate nets of the sampling capacitors carry 26 fF each (bsp, bsn), against
