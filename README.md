@@ -24,6 +24,40 @@ blocks/column.spice joins the blocks, the sequencer and the transistor drivers o
 
 ## Results
 
+### The column with int1 drawn
+
+Run G is the whole `.ci/run` on a clean clone of commit 68fdfe2, with an empty HOME, on
+2026-12-23, in which the column simulates the extracted int1 (First integrator layout, in doc/)
+and every other block on its schematic. Its conversions are below; the rest of run G had not
+ended when this table was written, so the other rows keep the runs named in the next section.
+signoff/int1.toml ended SIGNOFF OPEN in run G: DRC clean, LVS matched (126 devices, 24 ports),
+972.6 fF of wiring, the planted contact fault caught by LVS, and settle at 14.3 to 19.6 ns,
+counted as met on the schematic because the bench's bias, int2 and drivers are not drawn.
+
+| Nominal input | Code, tt | Ideal, tt | Code, ss_cold | Ideal, ss_cold | Code, ff_hot | Ideal, ff_hot |
+|---|---|---|---|---|---|---|
+| -0.54 V | 112 | 53 | 111 | 53 | 115 | 54 |
+| -0.27 V | 300 | 279 | 306 | 283 | 300 | 282 |
+| 0 V | 487 | 512 | 484 | 507 | 483 | 510 |
+| +0.27 V | 675 | 738 | 683 | 740 | 671 | 742 |
+| +0.54 V | 862 | 965 | 871 | 966 | 854 | 968 |
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| conversion_typ, conversion_corners | 2 LSB at tt, 4 LSB | 2.435 LSB | 6.023 LSB | 1.240 LSB | open |
+| wake | 1000 ns | 900.3 ns | 1095.1 ns | 899.7 ns | open |
+| active_current | 600 uA | 204.0 uA | | | met |
+| conversion_gain | 0.95 to 1.05 | 0.821 | 0.830 | 0.806 | open |
+| hold_droop_cm | 10 mV | 0.72 mV | 0.75 mV | 1.13 mV | met |
+| hold_droop_gain | 0.97 to 1.03 | 1.673 | 1.661 | 1.755 | open |
+
+The drawn bottom plates of int1's sampling capacitors carry 26 fF a side against the 3 fF that
+the schematic estimated, and all of it shares charge with the holds, so the conversion loses a
+fifth of its gain and misses its rows (Design failures, Extracted bottom plates share with the
+holds). The layout is the next change.
+
+### The column on schematics
+
 Figures come from the schematic's transistors, except in run F, where int1 is drawn and
 extracted (First integrator layout, in doc/) and the other blocks are still schematics. Run F is
 `signoff run signoff/int1.toml -j 2` for settle and `signoff sim signoff/helder.toml int1_loop
