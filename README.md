@@ -186,7 +186,7 @@ so they are not used (Design failures).
 |---|---|---|
 | one conversion run (one row, one input) | 10 minutes of one core | +0.27 V at tt: 808 s of CPU at commit c8d1c43 (pixel decks 5 s, two landing runs 51 and 49 s, full run 703 s), 884 s at commit a527f86 (pixel decks 5 s, one landing run 46 s, full run 833 s) on a machine loaded to 21 runs on 8 cores; 0 V at ss_cold: 939 s at c8d1c43 (full run 810 s) |
 | one det_trip sample | 60 s | 134 to 142 s of one core on the nominal sample at each corner |
-| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run D: 77 minutes on 8 cores and 526 minutes of CPU |
+| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run D: 77 minutes on 8 cores and 526 minutes of CPU; run G (int1 extracted) had run 70 minutes on 8 cores and was still in row_history when this table was written, after a retry of at least one input at every corner |
 
 Both the conversion and the whole run are over the plan's budgets, and a machine with only two
 cores could not finish the run within CI's 120 minutes. The time goes into evaluating the
