@@ -1,6 +1,7 @@
 """Whole-column conversion of five DC inputs, each on the first row after power-down release."""
 
 import concurrent.futures
+import functools
 import os
 import pathlib
 import re
@@ -35,6 +36,7 @@ CYCLES = LAST_COUNTED - FIRST_COUNTED + 1
 SETTLED = 0.01
 
 
+@functools.cache
 def tail_devices(netlist, cell):
     """Instances that carry a cell's first-stage tail current (gate vbpl, between vdd and tail).
 
@@ -54,7 +56,7 @@ def tail_devices(netlist, cell):
                 names.append(words[0])
     if not names:
         raise RuntimeError(f"no tail device of {cell} in {netlist}")
-    return names
+    return tuple(names)
 
 
 def wake_lines(point):
@@ -74,8 +76,8 @@ def rising(k, row=0):
     """Rising clock edge k of a row.
 
     Rows start three idle cycles after the sequencer's 120. Every two-row deck with rows 120 cycles
-    apart stopped on a time step at cycle 22 of its second row, and with 123 three runs of four got
-    past it (doc/failures.rst).
+    apart stopped on a time step at cycle 22 of its second row; with 123 one deck of three ran to
+    its end, and another still stopped at cycle 22 of its second row (Design failures).
     """
     return EDGE + (ROW_START + row * ROW_CYCLES + k) * PERIOD
 
