@@ -79,6 +79,18 @@ while k < 8
   let k = k + 1
 end
 
+* strobe rise after the fall of phi2 on each running rising edge, negative while they overlap
+let lag = vector(8)
+let k = 0
+while k < 8
+  let first = floor((445e-9 + k*100e-9)/step)
+  let last = first + 1300
+  let on_st = v(strobe)[first,last] gt h
+  let p2_on = on2[first,last]
+  let lag[k] = step*1301*(mean((p2_on eq 0)*(on_st eq 0)) - mean(p2_on*on_st))
+  let k = k + 1
+end
+
 * every phase and the strobe low while run is low
 let rest = floor(390e-9/step)
 let after = floor(1215e-9/step)
@@ -103,6 +115,7 @@ let early_max_ns = 1e9*vecmax(early)
 let skew_ns = 1e9*vecmax(skew)
 let width_ns = 1e9*vecmin(width)
 let strobe_ns = 1e9*vecmin(pulse)
+let strobe_lag_ns = 1e9*vecmin(lag)
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
 echo "early_ns = $&early_ns"
@@ -110,6 +123,7 @@ echo "early_max_ns = $&early_max_ns"
 echo "skew_ns = $&skew_ns"
 echo "width_ns = $&width_ns"
 echo "strobe_ns = $&strobe_ns"
+echo "strobe_lag_ns = $&strobe_lag_ns"
 echo "idle_ok = $&idle_ok"
 .endc
 .end
