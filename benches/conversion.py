@@ -26,7 +26,6 @@ VCOLUMN_BIAS = 1.1
 BOOST = 0.8
 LANDING = 5e-3
 LANDINGS = 3
-REPEAT_LANDING = 0.04
 RETRY_CAPS = (9.7e-9, 8.3e-9)
 PASSES = 2
 NUDGE = 0.01
@@ -242,8 +241,9 @@ def corrected(point, folder, u, drains, slope, cap=None):
     """Drains moved by what the column's own first cycles show, up to the signal sample.
 
     tstep alone caps the step in both decks, so the full run repeats these cycles exactly. The
-    column's levels sit 12 to 37 mV from the pixel deck's, and one correction leaves under 2 mV;
-    a correction of over REPEAT_LANDING is checked by another landing run.
+    column's levels sit 12 to 37 mV from the pixel deck's. One correction leaves under 2 mV on the
+    nominal models but 7 to 8 mV on some mismatch seeds, so the landing runs again until the
+    levels it reads lie within LANDING of their targets.
     """
     folder.mkdir(exist_ok=True)
     target = np.array([VCM + u / 2, VCM - u / 2])
@@ -256,7 +256,7 @@ def corrected(point, folder, u, drains, slope, cap=None):
         except KeyError as missing:
             raise RuntimeError(f"input {u:+.2f} V: the landing run printed no {missing}")
         drains = tuple(np.array(drains) - np.linalg.solve(slope, levels - target))
-        if np.max(np.abs(levels - target)) < REPEAT_LANDING:
+        if np.max(np.abs(levels - target)) < LANDING:
             break
     return drains
 
@@ -292,13 +292,13 @@ def deck_text(point, rows, stop=None, cap=None):
         ".option rshunt=1e12",
         "* ngspice cuts trtol to 1 for any XSPICE device, which doubles the run; 7 is its own default",
         ".option xtrtol=7",
-        "* KLU went through time steps at which Sparse stopped (doc/failures.rst)",
+        "* KLU went through time steps at which Sparse stopped (Design failures, Time step too small at logic events)",
         ".option klu",
         f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
         * [f"v{name}s {name}s 0 {value}\nr{name} {name}s {name} 100\nc{name} {name} 0 100p"
            for name, value in (("vcm", 0.55), ("vcmi", 0.30), ("vrefp", 0.95), ("vrefn", 0.15), ("vth", 0.63))],
         "* the clock starts once the supply has ramped, since a clock edge at 0.8 us of the ramp stopped",
-        "* ss_cold decks on a time step (doc/failures.rst)",
+        "* ss_cold decks on a time step (Design failures, Clock during the supply ramp)",
         f"vclk clks 0 pulse(0 {vdd} {RAMP + 50e-9:g} 1n 1n 49n 100n)",
         "rclk clks clk 50",
         f"vrstn rst_n 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 1e-9:g} {vdd})",
@@ -388,7 +388,7 @@ def convert(point, folder, u, rows, landing=LANDING, cap=None):
 def stepped(job):
     """Run job(cap), and again with each step cap of RETRY_CAPS while ngspice stops on a time step.
 
-    Such stops come at random instants from logic events (doc/failures.rst), and a different
+    Such stops come at random instants from logic events (Design failures), and a different
     step sequence goes through them; the code then agrees with the input that its own run
     sampled. The note of a retry leaves out ngspice's own words, which signoff reads as a
     failure of the whole bench.
@@ -412,8 +412,11 @@ def run_all(jobs):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = [pool.submit(*job) for job in jobs]
         done, _ = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
-        if any(future.exception() for future in done):
+        failed = [future for future in done if future.exception()]
+        if failed:
+            # report the run that failed, not one that stop_all ended
             spice.stop_all()
+            raise failed[0].exception()
         return [future.result() for future in futures]
 
 

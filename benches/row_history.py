@@ -30,11 +30,12 @@ def main():
         "after_rise": [(drains[-FULL_SCALE], False), (drains[INPUT], False)],
         "after_fall": [(drains[FULL_SCALE], False), (drains[INPUT], False)],
     }
-    def history(name, rows, cap):
-        return conversion.convert(point, point["dir"] / name, INPUT, rows, landing=None, cap=cap)
+    # one run a deck: the retries with capped steps never got every deck through, and three
+    # two-row decks in series set CI's wall time
+    def history(name, rows):
+        return conversion.convert(point, point["dir"] / name, INPUT, rows, landing=None, cap=None)
 
-    results = conversion.run_all([(conversion.stepped, lambda cap, name=name, rows=rows: history(name, rows, cap))
-                                  for name, rows in cases.items()])
+    results = conversion.run_all([(history, name, rows) for name, rows in cases.items()])
     if not all(result["converted"] for result in results):
         raise SystemExit("row_history: a second row was not converted, so its code is the first row's")
 

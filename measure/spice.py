@@ -36,7 +36,8 @@ def run(deck, folder):
                 RUNNING.discard(process)
     print(f"{deck}: {usage.ru_utime + usage.ru_stime:.1f} s of CPU", file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
-    problems = FAILURES.findall(text)
+    # a time-step stop goes first, since a caller may retry on it and only the first few are quoted
+    problems = sorted(FAILURES.findall(text), key=lambda line: "timestep too small" not in line.lower())
     if returncode != 0 or problems:
         raise RuntimeError(f"ngspice failed on {deck} (exit {returncode}): {'; '.join(problems[:3]) or 'see ' + str(log)}")
     return figures(text)

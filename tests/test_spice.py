@@ -45,6 +45,19 @@ def test_failed_measure_fails(tmp_path):
         spice.run(deck, tmp_path)
 
 
+def test_time_step_stop_is_quoted_first(tmp_path):
+    deck = write_deck(tmp_path / "stop.sp", [
+        "stop",
+        "v1 a 0 1",
+        "r1 a 0 1k",
+        ".control",
+        *["echo \"Warning: singular matrix:  check node a\""] * 4,
+        "echo \"doAnalyses: TRAN:  Timestep too small; time = 4.35e-06, timestep = 1e-20\"",
+    ])
+    with pytest.raises(RuntimeError, match="Timestep too small; time = 4.35e-06"):
+        spice.run(deck, tmp_path)
+
+
 def test_good_deck_gives_its_figure(tmp_path):
     deck = write_deck(tmp_path / "divider.sp", [
         "divider",

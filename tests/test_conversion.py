@@ -1,0 +1,28 @@
+import sys
+import threading
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import conversion  # noqa: E402
+
+
+def test_run_all_raises_the_run_that_failed_first():
+    failed = threading.Event()
+
+    def stopped():
+        failed.set()
+        raise ValueError("time step too small")
+
+    def ended_by_the_others():
+        failed.wait(5)
+        raise RuntimeError("exit -9")
+
+    with pytest.raises(ValueError, match="time step"):
+        conversion.run_all([(ended_by_the_others,), (stopped,)])
+
+
+def test_run_all_returns_results_in_order():
+    assert conversion.run_all([(lambda: 1,), (lambda x: x + 1, 2)]) == [1, 3]
