@@ -167,7 +167,7 @@ L1 to L7.
        minutes.
      - high
      - Each input is judged on one converting row from power-down release. The row-history cases
-       run in their own bench at tt. Looser tolerances were tried and rejected (doc/failures.rst,
+       run in their own bench at tt. Looser tolerances were tried and rejected (Design failures,
        Looser tolerances for speed).
      - the CPU time of one conversion and of the whole run, under Budgets in the helder-column
        overview
@@ -177,7 +177,7 @@ L1 to L7.
      - high
      - The phase generator gates the analog clock with run in a NAND, and the sequencer changes
        run only while clk is low. The input bridges use a 1 ns delay, and a deck that still stops
-       on a time step runs once more with its step capped (doc/failures.rst).
+       on a time step runs once more with its step capped (Design failures).
      - phases_check, powerdown (with the clock running), every conversion at every corner
    * - L7
      - The inputs landed at -0.456 to +0.475 V, and the codes rose 727 codes a volt against 853

@@ -308,8 +308,10 @@ Cause
 
 Fix
   The bench corrects the drains by the first landing's levels, which left under 2 mV on every
-  input at ss_cold and on +0.27 V at tt, and runs another landing (three in all at most) only
-  after a correction of over 40 mV.
+  input at ss_cold and on +0.27 V at tt. On mismatch seeds one correction of under 40 mV left 7
+  to 8 mV (Conversion over mismatch seeds), so the landing now runs again, three times in all at
+  most, until the levels it reads lie within 5 mV of their targets, and the last correction is
+  applied on top.
 
 Retry read as a failure
 -----------------------
@@ -362,6 +364,14 @@ Fix
   Not adopted. No code could be compared with that of reltol = 1e-4, so the conversion keeps the
   signoff header's tolerances.
 
+  A third attempt ran the -0.54 V input at tt on the schematic int1 (`signoff sim
+  signoff/helder.toml conversion --corner tt --schematic` with CONVERSION_INPUTS set, at commit
+  0e751a2 with `.option reltol=1e-3` added to the deck). Its landing runs took 32 to 49 s of CPU
+  against 57 s, and it landed within 5 mV, but the full run stopped with a time step too small at
+  4.25 us uncapped, at 6.85 us capped at 9.7 ns and at 7.15 us capped at 8.3 ns, each in the first
+  twenty counted cycles. The same input with reltol = 1e-4 ran to its end (code 54 against an
+  ideal 53, 1181 s of CPU for the full run on a fully loaded machine).
+
 Row history stops at cycle 22 of the second row
 -----------------------------------------------
 
@@ -388,6 +398,16 @@ Fix
   rather than the instant, and every stop of these runs fell at the start of a rising clock
   edge, where the clock source puts a breakpoint.
 
+  The capped retries ran one after another, and with three two-row decks they set the whole
+  run's wall time (106 minutes in CI, against its 120-minute limit). The bench now runs each
+  deck once, with no cap, until the stops themselves are mended. With int1 on the floorplan with
+  sampler rows (`signoff sim signoff/helder.toml row_history --corner tt` at commit 4871f8c) the
+  deck after a rise stopped at 6.450 us in its first row, at the start of a rising clock edge,
+  and the bench ended the other two decks 12 minutes into the run.
+  With the strobe after phi2 (the whole CI run on a clean clone of commit eda4d4c) all three
+  decks ran to their ends with no cap, in 1486 to 1491 s of CPU each, and row_spread read 2
+  codes against 1.
+
 Trip search stops at control edges
 ----------------------------------
 
@@ -403,11 +423,59 @@ Cause
   det_en_r or det_en_s in the trials of other step settings. At the ff_hot stop every node is
   inside the rails. gmin, abstol, itl4
   and KLU left the ff_hot stop at the same instant, and with vcm defined last the message names
-  node rise, so the named node only marks the first equation that fails.
+  node rise, so the named node only marks the first equation that fails. The solver's failure
+  itself was not traced. Ramps of another length move the stops but leave them on control edges
+  at driver inputs (Fix).
 
 Fix
-  None yet. A 5 ns cap ran the three samples above past their stops but stopped another, so the
-  deck keeps its 10 ns cap and a stopped sample fails trip_search.
+  None yet, so a stopped sample still fails trip_search. A 5 ns cap ran the three samples above
+  past their stops but stopped another, so the deck keeps its 10 ns cap. Three changes to the
+  deck alone were tried on the ff_hot samples, each against the deck of commit 4105d60, on
+  which samples 1 to 7 ran to their ends and sample 8 stopped at 62.1503 us. A hand run is
+  ngspice -b in its own folder on the sample's deck as signoff writes it (``signoff sim
+  signoff/helder.toml det_trip --corner ff_hot --samples 2``, with the seed set to N).
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 28 72
+
+     * - Attempt
+       - Result
+     * - 1. Retry in the control section: when the last time point fell short of 240.99 us,
+         ``reset`` and ``tran 10n 241u 0 5n`` once, and the measures read that second run
+       - Sample 8 ran to its end by hand (22.25, 18.75, 22.25 and 18.75 mV, drift -0.814 mV,
+         236 s of CPU for both runs), with the same operating point after the reset, so the
+         mismatch draw was kept. signoff gave the sample no value all the same, because the
+         first run's stop stays in the log and any ngspice error voids a run (``signoff sim
+         signoff/helder.toml det_trip --corner ff_hot --samples 8 -j 2``, the retry on top of
+         commit 4105d60). Samples that do not stop never enter the retry.
+     * - 2. Every control edge fed to a driver ramps over 2 ns and starts 0.5 ns earlier, so its
+         midpoint stays (commit 3dfb174, reverted in 668dfd7)
+       - Samples 8 and 21 ran to their ends by hand (21.75, 18.75, 21.75, 19.25 mV in 172 s and
+         20.25, 20.75, 20.25, 20.75 mV in 168 s), but in ``signoff sim signoff/helder.toml
+         det_trip --corner ff_hot --samples 8 -j 2`` samples 3 and 6 stopped at 215.05 and
+         224.15 us, on the sr and sf edges of trial rows. Samples 1, 2, 4, 5 and 7 gave
+         their former figures. The nominal samples gave the former figures at ss_cold and ff_hot
+         and fall_mv 18.25 in place of 18.75 mV at tt (``--corner tt,ss_cold,ff_hot --samples
+         0 -j 2`` at both commits, 485.0 s of user time for the three against 474.7 s). The driver
+         outputs crossed half of vdd 110 ps later on rising edges and 79 ps later on falling
+         ones.
+     * - 3. The same edges ramping over 0.5 ns and starting 0.25 ns later
+       - Samples 3, 6, 8 and 21 ran to their ends by hand in 144 to 153 s each. Samples 3 and 6
+         gave their former figures, sample 8 gave 22.25, 18.75, 21.75 and 19.25 mV and sample 21
+         gave 20.75, 20.75, 20.25 and 20.75 mV. In ``signoff sim signoff/helder.toml det_trip
+         --corner ff_hot --samples 8 -j 2`` at commit 82b0353 (reverted in 42b272b) sample 1
+         stopped at 218.15 us on the sf edge of a trial row, samples 2 to 7 gave their former
+         figures, and sample 8 ran to its end.
+
+  Each change of the step sequence, by the cap or by the edges, went through the stops it was
+  tried on and stopped other samples: two of the first eight at ff_hot with 2 ns edges and one
+  of the first eight with 0.5 ns edges, against one of eight on the deck of 4105d60. A stop
+  therefore appears to depend on one sample's step sequence at a driver's switching input, and
+  a fix in the deck alone needs a retry that signoff accepts, or the solver's failure read at
+  one of these instants. Between step sequences a figure of one sample moved by at most 0.5 mV
+  in the runs above, the change that one flipped last trial makes. The nominal samples were not
+  run with 0.5 ns edges.
 
 
 Supply ammeter in the column
@@ -442,5 +510,60 @@ Cause
   so the holds decay faster than the 47 fF that the ideal transfer and the decimator assume.
 
 Fix
-  Not made yet. The bottom-plate runs must shrink (samplers beside their capacitors), or the
-  ideal transfer and the decimator's scale must take the extracted capacitance.
+  The samplers, the joining switch and the reset switches left rows ns and ps for two short rows
+  of their own right under the sampling capacitors, and xcs1 and xcs2 moved to the middle of
+  their mirrored group with their bottom-plate tabs facing. Each bottom plate now runs at the
+  height of its pins inside those rows and comes down from its tab on one line (First integrator
+  layout, Sampler rows). `signoff extract signoff/int1.toml int1` gave 26.2 fF on bsp and 26.1 fF
+  on bsn at commit 38fdcbe, and 5.9 fF and 6.0 fF at commit 1cad83a, each the sum of every
+  capacitance on the net. tp and tn fell from 25.9 and 23.1 fF to 25.0 and 21.9 fF. In run I
+  (the conversions at the three corners at commit a9850d6) the fitted gain rose to 0.962, 0.955
+  and 0.958 and the residual fell to 1.039 LSB at tt and 0 LSB at ff_hot, but hold_gain_ratio
+  still reads 1.152, 1.207 and 1.156. With the strobe after phi2 (run J, Mid-scale code at
+  ss_cold) it reads 1.131, 1.113 and 1.157. The sharing that remains is about 6 fF over the
+  ideal transfer's 47 fF at tt, and it stays open.
+
+Mid-scale code at ss_cold
+-------------------------
+
+Symptom
+  In run I the 0 V input at ss_cold converted to 479, where a line through the other four codes
+  gives 491, and the residual read 10.475 LSB. Its holds, which start equal, ended 16.3 mV apart
+  (hr low), against 4.8 mV at tt and 3.9 mV at ff_hot on the same input.
+
+Cause
+  The quantizer strobe rose 1.52 ns before phi2 fell (phases_check at tt), so a new decision
+  switched the dac plates from one reference to the other while phi2 still connected them,
+  after p2e had left the top plates floating. The run I deck of that input, run again by
+  `ngspice -b` with the holds, the plates and the phases saved, showed tp - tn at +0.72 or
+  -0.72 V and bsp - bsn at +0.25 or -0.25 V just before the samplers closed, with the sign of
+  the new decision. hr - hs then moved by -3.05 mV on average in a sampling phase after a high
+  decision and by +2.46 mV after a low one, 0.21 mV a cycle on average, so the holds carried an
+  error that follows the decisions.
+
+Fix
+  The strobe now starts from a1n, once phi2 has fallen, and still ends on the delayed clock.
+  phases_check prints the lag as strobe_lag_ns (1.15, 1.61 and 0.91 ns at tt, ss_cold and
+  ff_hot, against -1.52 ns at tt before), and the row phases_strobe_lag holds it to 0.5 ns or more.
+  The strobe is 8.8, 11.1 and 7.4 ns wide.
+  In run J (the conversions at the three corners at commit a172999) the 0 V input at ss_cold
+  converted to 493 and the residual read 1.030 LSB, with 0 LSB at tt and 1.042 LSB at ff_hot.
+
+Code moved by the step sequence
+-------------------------------
+
+Symptom
+  One conversion deck gave two codes seven apart with two step settings. The +0.54 V deck of
+  run I at tt, which had run to its end capped at 9.7 ns (927), gave 934 with no cap. The
+  +0.54 V deck of run J at tt, which had run to its end with no cap (932), gave 925 capped at
+  9.7 ns. Each was `ngspice -b` on the deck as the bench wrote it, with only the cap changed.
+
+Cause
+  Not found. The strobe change between runs I and J left the spread at seven codes, so the
+  kick on the holds that it removed is not the source.
+
+Fix
+  None yet. A code therefore carries an uncertainty of several codes from the simulation alone,
+  and a retry with a capped step can move it. The bench's figures come from one deterministic
+  step sequence for each deck (run I's 0 V deck at ss_cold, run again, gave its code of 479
+  again), but the residuals of runs I and J (0 to 1.04 LSB where met) are inside that uncertainty.

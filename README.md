@@ -26,35 +26,52 @@ blocks/column.spice joins the blocks, the sequencer and the transistor drivers o
 
 ### The column with int1 drawn
 
-Run G is the whole `.ci/run` on a clean clone of commit 68fdfe2, with an empty HOME, on
-2026-12-23, in which the column simulates the extracted int1 (First integrator layout, in doc/)
-and every other block on its schematic. Its conversions are below; the rest of run G had not
-ended when this table was written, so the other rows keep the runs named in the next section.
-signoff/int1.toml ended SIGNOFF OPEN in run G: DRC clean, LVS matched (126 devices, 24 ports),
-972.6 fF of wiring, the planted contact fault caught by LVS, and settle at 14.3 to 19.6 ns,
-counted as met on the schematic because the bench's bias, int2 and drivers are not drawn.
+Run J is `signoff sim signoff/helder.toml conversion --corner C` at tt, ss_cold and ff_hot, the
+three started together on 8 cores at commit a172999, in which the column simulates the extracted
+int1 of the floorplan with sampler rows (First integrator layout, in doc/) and every other block
+on its schematic, with the quantizer strobe starting after phi2 has fallen. The three took 46
+minutes and 283 minutes of CPU in all, with seven full runs that stopped on a time step and ran
+again with a capped step. At every corner all five inputs converted as the first row after
+power-down release and landed within 4.5 mV of their nominal values.
 
 | Nominal input | Code, tt | Ideal, tt | Code, ss_cold | Ideal, ss_cold | Code, ff_hot | Ideal, ff_hot |
 |---|---|---|---|---|---|---|
-| -0.54 V | 112 | 53 | 111 | 53 | 115 | 54 |
-| -0.27 V | 300 | 279 | 306 | 283 | 300 | 282 |
-| 0 V | 487 | 512 | 484 | 507 | 483 | 510 |
-| +0.27 V | 675 | 738 | 683 | 740 | 671 | 742 |
-| +0.54 V | 862 | 965 | 871 | 966 | 854 | 968 |
+| -0.54 V | 48 | 53 | 48 | 53 | 46 | 53 |
+| -0.27 V | 269 | 281 | 271 | 281 | 266 | 282 |
+| 0 V | 489 | 510 | 493 | 510 | 486 | 511 |
+| +0.27 V | 710 | 739 | 714 | 738 | 708 | 742 |
+| +0.54 V | 932 | 967 | 938 | 967 | 925 | 967 |
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| conversion_typ, conversion_corners | 2 LSB at tt, 4 LSB | 2.435 LSB | 6.023 LSB | 1.240 LSB | open |
-| wake | 1000 ns | 900.3 ns | 1095.1 ns | 899.7 ns | open |
-| active_current | 600 uA | 204.0 uA | | | met |
-| conversion_gain | 0.95 to 1.05 | 0.821 | 0.830 | 0.806 | open |
-| hold_droop_cm | 10 mV | 0.72 mV | 0.75 mV | 1.13 mV | met |
-| hold_droop_gain | 0.97 to 1.03 | 1.673 | 1.661 | 1.755 | open |
+| conversion_typ, conversion_corners | 2 LSB at tt, 4 LSB | 0.000 LSB | 1.030 LSB | 1.042 LSB | met |
+| wake | 1000 ns | 900.3 ns | 901.4 ns | 899.7 ns | met |
+| active_current | 600 uA | 203.7 uA | 122.4 uA | 331.5 uA | met |
+| conversion_gain | 0.95 to 1.05 | 0.967 | 0.971 | 0.960 | met |
+| hold_droop_cm | 10 mV | 0.59 mV | 0.64 mV | 0.98 mV | met |
+| hold_droop_gain | 0.97 to 1.03 | 1.131 | 1.113 | 1.157 | open |
+| phases_strobe_lag, strobe after phi2 | 0.5 ns | 1.15 ns | 1.61 ns | 0.91 ns | met |
 
-The drawn bottom plates of int1's sampling capacitors carry 26 fF a side against the 3 fF that
-the schematic estimated, and all of it shares charge with the holds, so the conversion loses a
-fifth of its gain and misses its rows (Design failures, Extracted bottom plates share with the
-holds). The layout is the next change.
+The strobe lag comes from `signoff sim signoff/helder.toml phases_check --corner C` on the same
+commit. The bottom plates of the sampling capacitors carry about 6 fF a side, down from 26 fF on
+the first floorplan, and the holds still decay 11 to 16 % faster than the ideal transfer's 47 fF
+of sharing assumes (Design failures, Extracted bottom plates share with the holds).
+
+Run I, the same command at commit a9850d6 with the strobe starting before phi2 had fallen, read
+1.039, 10.475 and 0 LSB, with the 0 V input at ss_cold 12 codes off the line of the other four
+(Design failures, Mid-scale code at ss_cold). Run G, the whole `.ci/run` on a clean clone of
+commit 68fdfe2 with int1 on its first floorplan, had read 2.435, 6.023 and 1.240 LSB, a fitted
+gain of 0.806 to 0.830 and a wake of 1095.1 ns at ss_cold, from the 26 fF bottom plates.
+
+Run K is the whole `.ci/run` on a clean clone of commit eda4d4c with an empty HOME on
+2026-12-23, in 5247 s. It gave the same conversion figures as run J, and ended in SIGNOFF PASS for
+signoff/int1.toml and SIGNOFF OPEN for signoff/helder.toml, with every failed row on the open
+list.
+
+`signoff sim signoff/int1.toml int1_alone --corner C` at commit a9850d6 gave settle at 12.1 ns
+(tt), 18.6 ns (ss_cold) and 11.2 ns (ff_hot) on int1 alone and extracted, with DRC clean, LVS
+matched (126 devices and 24 ports) and the planted contact fault caught by LVS at commit 1cad83a
+(`signoff run signoff/int1.toml --only drc,lvs,pex` and `--only faults`).
 
 ### The column on schematics
 
@@ -65,7 +82,7 @@ extracted (First integrator layout, in doc/) and the other blocks are still sche
 signoff/helder.toml` in a clean clone of commit ed55554 on 2026-12-22, the rehearsal of CI. Run E
 is `signoff sim signoff/helder.toml BENCH --corner C` on the commit that landed the block (det_charge
 and det_amp at 8dc5ce4, int1_step and int1_loop at 4898ce0, noise, powerdown and int1_step at tt
-at f8377ba; phases_check at 5b12a57). Run F is two runs of `signoff sim signoff/helder.toml
+at f8377ba; phases_check at 5b12a57). Run H is two runs of `signoff sim signoff/helder.toml
 conversion --corner ss_cold` on commit c8d1c43, the first with -0.54, 0 and +0.54 V and the second
 with -0.27 and +0.27 V set in CONVERSION_INPUTS, and its fit takes the five inputs together. A row
 marked open is on signoff/pending with its reason.
@@ -77,10 +94,10 @@ transfer after the gain and offset fit, and at ss_cold within 2.06 LSB of it.
 | Row | Limit | tt | ss_cold | ff_hot | Run | State |
 |---|---|---|---|---|---|---|
 | conversion_typ, five DC inputs | 2 LSB | 0.000 LSB | | | D | met |
-| conversion_corners | 4 LSB | 0.000 LSB | 2.057 LSB (F) | 0.000 LSB | D | met |
-| wake | 1000 ns | 900.2 ns | 901.4 ns (F) | 899.7 ns | D | met |
+| conversion_corners | 4 LSB | 0.000 LSB | 2.057 LSB (H) | 0.000 LSB | D | met |
+| wake | 1000 ns | 900.2 ns | 901.4 ns (H) | 899.7 ns | D | met |
 | active_current | 600 uA | 193.0 uA | | | D | met |
-| settle, int1 full-scale step to 0.1 % | 45 ns | 14.4 ns | 19.6 ns | 14.6 ns | F | met, open until bias, int2 and drivers are drawn |
+| settle, int1 full-scale step to 0.1 % | 45 ns | 14.4 ns | 19.6 ns | 14.6 ns | F | met in the column with the first floorplan; int1 alone on the present one above |
 | trip_rise, mean +/- 3 sigma | 14 to 26 mV | 13.2 to 25.2 mV | 15.5 to 22.8 mV | 9.0 to 27.3 mV (28 samples) | D | open |
 | trip_fall, mean +/- 3 sigma | 14 to 26 mV | 11.4 to 26.0 mV | 9.9 to 28.0 mV | 11.0 to 29.0 mV (28 samples) | D | open |
 | detector_charge, worst of an event and a repeat row | 2 pC | 1.14 pC | 0.82 pC | 1.87 pC | D | met |
@@ -93,7 +110,7 @@ transfer after the gain and offset fit, and at ss_cold within 2.06 LSB of it.
 | logic rows | | | | | | open, not built yet |
 | noise, estimate | 250 uV | 230.8 uV | 189.2 uV | 267.6 uV | D | stretch, missed at ff_hot |
 
-The five codes at tt (run D) and at ss_cold (run F) against the ideal transfer of the input each
+The five codes at tt (run D) and at ss_cold (run H) against the ideal transfer of the input each
 run sampled:
 
 | Nominal input | Sampled input, tt | Code, tt | Ideal code, tt | Sampled input, ss_cold | Code, ss_cold | Ideal code, ss_cold |
@@ -115,11 +132,11 @@ Rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | State |
 |---|---|---|---|---|---|---|
-| conversion_gain, fitted against the ideal transfer | 0.95 to 1.05 | 0.972 | 0.972 (F) | 0.966 | D | met |
-| hold_droop_cm, over the 96 counted cycles | 10 mV | 0.53 mV | 0.58 mV (F) | 0.94 mV | D | met |
-| hold_droop_gain, decay against the model's | 0.97 to 1.03 | 1.045 | 1.048 (F) | 1.040 | D | open |
+| conversion_gain, fitted against the ideal transfer | 0.95 to 1.05 | 0.972 | 0.972 (H) | 0.966 | D | met |
+| hold_droop_cm, over the 96 counted cycles | 10 mV | 0.53 mV | 0.58 mV (H) | 0.94 mV | D | met |
+| hold_droop_gain, decay against the model's | 0.97 to 1.03 | 1.045 | 1.048 (H) | 1.040 | D | open |
 | detector_kick, auto-zero step on hr | 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | D | met |
-| row_spread, one input after each row history | 1 code | not measured, two of its three decks stop on time steps | | | | open |
+| row_spread, one input after each row history | 1 code | 2 codes (run K) | | | K | open |
 | trip_rise_hr, trip_fall_hr | 14 to 26 mV | 13.6 to 24.9, 11.3 to 27.3 mV | 15.6 to 31.7, 12.4 to 33.6 mV | 9.6 to 26.9, 10.3 to 30.0 mV | D | open |
 | trip_search, every sample turns back inside its range | 1 | 30 of 30 | 30 of 30 | 28 of 30, two stop on a time step | D | open |
 | int1 DC gain | 60 dB | 62.1 dB | 64.7 dB | 56.4 dB | F | open |
@@ -184,9 +201,9 @@ so they are not used (Design failures).
 
 | Quantity | Plan | Measured |
 |---|---|---|
-| one conversion run (one row, one input) | 10 minutes of one core | +0.27 V at tt: 808 s of CPU at commit c8d1c43 (pixel decks 5 s, two landing runs 51 and 49 s, full run 703 s), 884 s at commit a527f86 (pixel decks 5 s, one landing run 46 s, full run 833 s) on a machine loaded to 21 runs on 8 cores; 0 V at ss_cold: 939 s at c8d1c43 (full run 810 s) |
+| one conversion run (one row, one input) | 10 minutes of one core | +0.27 V at tt: 808 s of CPU at commit c8d1c43 (pixel decks 5 s, two landing runs 51 and 49 s, full run 703 s), 884 s at commit a527f86 (pixel decks 5 s, one landing run 46 s, full run 833 s) on a machine loaded to 21 runs on 8 cores; 0 V at ss_cold: 939 s at c8d1c43 (full run 810 s); in run I the full runs that reached their end took 945 to 1094 s at each corner, with 15 to 17 runs on 8 cores, and each landing run 48 to 71 s; in run J, 596 to 832 s |
 | one det_trip sample | 60 s | 134 to 142 s of one core on the nominal sample at each corner |
-| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run D: 77 minutes on 8 cores and 526 minutes of CPU; run G (int1 extracted) had run 70 minutes on 8 cores and was still in row_history when this table was written, after a retry of at least one input at every corner |
+| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run D: 77 minutes on 8 cores and 526 minutes of CPU; run K (the whole `.ci/run`, int1 extracted): 5247 s (87 minutes) on 8 cores; its conversions took 16066 s and its row history 4476 s of CPU as the bench prints them, and det_trip's 90 samples at about 140 s each add about 210 minutes, so the whole run takes over 550 minutes of CPU (the deck benches print no CPU time, so the total was not measured) |
 
 Both the conversion and the whole run are over the plan's budgets, and a machine with only two
 cores could not finish the run within CI's 120 minutes. The time goes into evaluating the
