@@ -69,25 +69,17 @@ while k < 16
   let k = k + 1
 end
 
-* strobe width on each running rising edge
+* strobe width on each running rising edge, and its rise after the fall of phi2, negative while they overlap
 let pulse = vector(8)
-let k = 0
-while k < 8
-  let first = floor((445e-9 + k*100e-9)/step)
-  let last = first + 5000
-  let pulse[k] = step*5001*mean(v(strobe)[first,last] gt h)
-  let k = k + 1
-end
-
-* strobe rise after the fall of phi2 on each running rising edge, negative while they overlap
 let lag = vector(8)
 let k = 0
 while k < 8
   let first = floor((445e-9 + k*100e-9)/step)
-  let last = first + 1300
-  let on_st = v(strobe)[first,last] gt h
-  let p2_on = on2[first,last]
-  let lag[k] = step*1301*(mean((p2_on eq 0)*(on_st eq 0)) - mean(p2_on*on_st))
+  let on_st = v(strobe)[first,first + 5000] gt h
+  let pulse[k] = step*5001*mean(on_st)
+  let lead_st = on_st[0,1300]
+  let p2_on = on2[first,first + 1300]
+  let lag[k] = step*1301*(mean((p2_on eq 0)*(lead_st eq 0)) - mean(p2_on*lead_st))
   let k = k + 1
 end
 
