@@ -1,6 +1,10 @@
 modulator and bias in power-down
 .param vcm=0.55
 
+* switches and tails are off, so most nodes float at dc; a 1 Tohm shunt on each (about 1 pA)
+* gives them a level and lets the operating point converge
+.option rshunt=1e12
+
 vmod vmod 0 {vdd}
 vdd vdd 0 {vdd}
 vcms vcms 0 {vcm}

@@ -61,6 +61,23 @@ Cause
 Fix
   The bench sets the latch to a decision with .ic, as the last conversion leaves it.
 
+Power-down operating point
+--------------------------
+
+Symptom
+  The power-down bench found its operating point only through ngspice's transient fallback,
+  after gmin and source stepping had both failed.
+
+Cause
+  With the tails and switches off most nodes of the modulator float, so the operating point has
+  no unique solution.
+
+Fix
+  The bench puts a 1 Tohm shunt on every node (about 1 pA each), as the conversion deck does.
+  Dynamic gmin stepping then converges at tt and at 105 C, and the current reads 6.63 nA and
+  147.4 nA against 6.99 nA and 147.1 nA before (`signoff sim` of powerdown at tt at commit
+  ea1d320 and with the shunt).
+
 Column netlist written by every input
 -------------------------------------
 
