@@ -75,8 +75,8 @@ row gives the failing case, its severity, the fix taken and the run or test that
    * - D10
      - The count of the second-order cascade spans more than 1024 codes over full scale.
      - medium
-     - The decimator scales its count by 112/256, subtracts 508 and clamps, so that the ideal loop
-       maps -0.6 V to 0.6 V onto 0 to 1023.
+     - The decimator scales its count by 117/256, subtracts 551 and clamps, so that the ideal loop
+       with the drawn column's hold sharing maps -0.6 V to 0.6 V onto 1 to 1023.
      - tests/test_loop.py (transfer ends, LSB, sequencer constants), conversion
    * - D11
      - Four ordered detector events in cycle 5 cannot come from one clock edge a cycle.

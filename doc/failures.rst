@@ -538,7 +538,10 @@ Fix
   and 0.958 and the residual fell to 1.039 LSB at tt and 0 LSB at ff_hot, but hold_gain_ratio
   still reads 1.152, 1.207 and 1.156. With the strobe after phi2 (run J, Mid-scale code at
   ss_cold) it reads 1.131, 1.113 and 1.157. The sharing that remains is about 6 fF over the
-  ideal transfer's 47 fF at tt, and it stays open.
+  ideal transfer's 47 fF at tt. No shorter drawn plate was found, so the ideal transfer and the
+  decimator now take the 53 fF that the extracted column's decay reads at tt (47 fF times 1.131).
+  The decimator scales its count by 117/256 and subtracts 551, so that -0.6 to +0.6 V still
+  spans codes 1 to 1023.
 
 Mid-scale code at ss_cold
 -------------------------

@@ -8,11 +8,12 @@ C1 = 0.15
 C2 = 0.5
 B2 = 0.3
 HOLD_F = 4e-12
-# cs1 and the 7 fF that its joined bottom plates add, which share with the holds every cycle too
-SAMPLE_F = 47e-15
+# cs1 and what its drawn bottom plates and samplers add, which share with the holds every cycle too;
+# 53 fF is the sharing that the extracted column's hold decay reads at tt
+SAMPLE_F = 53e-15
 DROOP = HOLD_F / (HOLD_F + SAMPLE_F)
-SCALE = 112
-OFFSET = 508
+SCALE = 117
+OFFSET = 551
 FULL_SCALE = 0.6
 LSB = 1.17e-3
 

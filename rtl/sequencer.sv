@@ -32,9 +32,9 @@ module sequencer (
   localparam int unsigned REPEAT_LIMIT  = 15;
   localparam int unsigned HOLD_CYCLES   = 1800;
 
-  // scale = 112/256 and offset put the ideal loop's +/-0.6 V on codes 2 to 1018
-  localparam int unsigned SCALE         = 112;
-  localparam int signed   OFFSET        = 508;
+  // scale = 117/256 and offset put the ideal loop's +/-0.6 V on codes 1 to 1023
+  localparam int unsigned SCALE         = 117;
+  localparam int signed   OFFSET        = 551;
 
   logic [6:0]  cycle;
   logic [6:0]  cycle_next;

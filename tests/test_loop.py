@@ -23,7 +23,7 @@ def test_count_ends():
 def test_scale_clamps_both_ends():
     assert loop.scale(0) == 0
     assert loop.scale(4656) == 1023
-    assert loop.scale(2328) == (2328 * 112 >> 8) - loop.OFFSET
+    assert loop.scale(2328) == (2328 * 117 >> 8) - loop.OFFSET
 
 
 def test_transfer_spans_codes_and_rises():
