@@ -217,15 +217,16 @@ def row_levels(point, drains, name):
         raise RuntimeError(f"pixel levels: ngspice printed no {missing}")
 
 
-def drains_for(point, inputs):
-    """First drain pairs for the inputs, with the levels' slopes against both drains.
+def drains_for(point, inputs, cm=VCM):
+    """First drain pairs for the inputs about their common level cm (one or one an input), with the
+    levels' slopes against both drains.
 
     Two Newton passes on a deck of pixels and holds alone; the column's own first cycles then
     correct the result, because the floating diffusion's level shifts by millivolts with the
     time steps that the rest of a deck forces.
     """
     mapping = follower_map(point)
-    targets = np.array([(VCM + u / 2, VCM - u / 2) for u in inputs])
+    targets = np.array([(c + u / 2, c - u / 2) for u, c in zip(inputs, np.broadcast_to(cm, len(inputs)))])
     drains = np.array([(drain_for(r, mapping), drain_for(s, mapping)) for r, s in targets])
     shifts = np.array([(0, 0), (NUDGE, 0), (0, NUDGE)])
     for attempt in range(PASSES):
@@ -374,6 +375,7 @@ def convert(point, folder, u, rows, landing=LANDING, cap=None):
     inputs = [values[f"row{n}_reset"] - values[f"row{n}_signal"] for n in range(last)] + [sampled]
     return {
         "u": sampled,
+        "cm": (values["col_reset"] + values["col_signal"]) / 2,
         "code": codes[-1],
         "codes": codes,
         "inputs": inputs,

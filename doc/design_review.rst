@@ -113,7 +113,8 @@ row gives the failing case, its severity, the fix taken and the run or test that
      - high
      - In phi2 the two Cs1 bottom plates are joined to each other, so a common-mode input
        injects no charge.
-     - the conversion at hr = hs = 0.85 V is not built yet, listed in signoff/pending
+     - row_history at tt converts a dark pixel (both levels at 0.85 V) and 0 V about 0.55 V, each
+       as a first row, and the own row dark_shift compares their codes
 
 The landed column was then read block by block and its conversion rerun, which gave the cases
 L1 to L7.
