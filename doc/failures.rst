@@ -424,6 +424,12 @@ Fix
   With the strobe after phi2 (the whole CI run on a clean clone of commit eda4d4c) all three
   decks ran to their ends with no cap, in 1486 to 1491 s of CPU each, and row_spread read 2
   codes against 1.
+  With a dark-pixel row and a 0 V row added to the same bench as one-row decks (the pixel deck
+  then set five levels at once), the equal deck stopped at 18.05 us, at the start of a rising
+  clock edge of its second row, and the bench ended the others. The dark-pixel rows moved to a
+  bench of their own, and the row history, back to its three levels, ran to the end at commit
+  416edd6 (`signoff sim signoff/helder.toml row_history --corner tt`): row_spread read 1 code,
+  with the ideal transfer taking the drawn column's 53 fF of sharing.
 
 Trip search stops at control edges
 ----------------------------------
