@@ -548,6 +548,10 @@ Fix
   decimator now take the 53 fF that the extracted column's decay reads at tt (47 fF times 1.131).
   The decimator scales its count by 117/256 and subtracts 551, so that -0.6 to +0.6 V still
   spans codes 1 to 1023.
+  In run O (the whole CI run on a clean clone of 52b6a76) hold_gain_ratio read 0.975 at tt,
+  0.955 at ss_cold and 1.027 at ff_hot, and the fitted gain 1.002, 1.008 and 0.996. At tt the
+  four inputs beyond 0.2 V read 0.975 to 1.004, so the decay depends on the input by about 3 %
+  as well as on the corner, and ss_cold stays open.
 
 Mid-scale code at ss_cold
 -------------------------

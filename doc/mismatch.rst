@@ -46,3 +46,43 @@ column level of a landing run and repeats the landing only after a correction of
 40 mV. With mismatch, one correction of less than 40 mV left 7 to 8 mV, so the landing must repeat
 until it lies within 5 mV. Three seeds were lost to signals from outside the bench and must run
 again. The set is on the open list until all five seeds convert.
+
+Run M2
+------
+
+Run M2 is `make mismatch JOBS=2` at the lowest scheduling priority, on commit 416edd6 (int1
+extracted, the ideal transfer with 53 fF of sharing, the landing repeated up to three times until
+it lies within 5 mV), from 12:59 to 15:04 on 2026-12-23, beside run O. No seed gave a code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Result
+   * - nominal
+     - All five inputs converted: codes 29, 261, 491, 721 and 954 against ideal codes 52, 282,
+       512, 743 and 972, gain 1.0022, 0.998 LSB after the fit, hold_gain_ratio 0.9752.
+   * - 1
+     - The 0 V input landed at +0.0056 V after three landing runs and failed the 5 mV check. Its
+       column levels stood 78 to 85 mV under their targets in the first landing run and rose by
+       15 to 26 mV with each correction. The +0.27 V input's levels fell to 0.3 and 1.3 mV after
+       one correction.
+   * - 2
+     - The +0.54 V input landed at +1.0798 V after its levels jumped from 0.374 to 1.299 V and
+       back in the landing runs. The 0 V input's column stood at 0.3 and 1.3 mV in every
+       landing run.
+   * - 3
+     - The first landing run of the 0 V input stopped with a time step too small at its initial
+       time point, after singular-matrix warnings in the phase generator's resistors.
+   * - 4
+     - As seed 3.
+   * - 5
+     - The +0.27 V input landed at -0.0010 V with both levels near 0 V, and the -0.27 V input's
+       levels fell from 0.118 and 0.297 V to 0.3 mV and 11 mV over three landing runs.
+
+The landing corrects the drains of the column deck's pixel with the levels and slopes read on
+other pixel instances in the pixel deck. With the kit's mismatch models every instance draws its
+own deviations, which probably explains the first landing runs lying 60 to 90 mV off (12 to 37 mV
+on the nominal models) and the slopes not matching the column's pixel. This was not checked by a
+separate run. The set stays on the open list.
+

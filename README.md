@@ -24,6 +24,50 @@ blocks/column.spice joins the blocks, the sequencer and the transistor drivers o
 
 ## Results
 
+### The column with the drawn sharing in the transfer
+
+Run O is the whole `.ci/run` on a clean clone of commit 52b6a76 with an empty HOME on 2026-12-23,
+in which the column simulates the extracted int1 and the ideal transfer and the decimator take
+the 53 fF of sharing that the extracted column's hold decay reads at tt (scale 117/256, offset
+551). At every corner all five inputs converted as the first row after power-down release and
+landed within 4.5 mV of their nominal values. Five full runs stopped on a time step and ran
+again with a capped step, two of them twice. Run O ended in SIGNOFF PASS for signoff/int1.toml
+and SIGNOFF OPEN for signoff/helder.toml, in 5031 s. Run L, `signoff sim signoff/helder.toml conversion --corner tt` at
+commit 9ce6444, gave the same tt figures as run O.
+
+| Nominal input | Code, tt | Ideal, tt | Code, ss_cold | Ideal, ss_cold | Code, ff_hot | Ideal, ff_hot |
+|---|---|---|---|---|---|---|
+| -0.54 V | 29 | 52 | 30 | 52 | 28 | 52 |
+| -0.27 V | 261 | 282 | 263 | 282 | 257 | 283 |
+| 0 V | 491 | 512 | 494 | 512 | 487 | 513 |
+| +0.27 V | 721 | 743 | 726 | 742 | 719 | 746 |
+| +0.54 V | 954 | 972 | 959 | 973 | 946 | 973 |
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| conversion_typ, conversion_corners | 2 LSB at tt, 4 LSB | 0.998 LSB | 0.992 LSB | 1.004 LSB | met |
+| wake | 1000 ns | 900.3 ns | 901.4 ns | 899.7 ns | met |
+| active_current | 600 uA | 203.7 uA | 122.4 uA | 331.5 uA | met |
+| conversion_gain | 0.95 to 1.05 | 1.002 | 1.008 | 0.996 | met |
+| hold_droop_cm | 10 mV | 0.59 mV | 0.64 mV | 0.98 mV | met |
+| hold_droop_gain | 0.97 to 1.03 | 0.975 | 0.955 | 1.027 | open at ss_cold |
+| row_spread, one input after each row history | 1 code | 1 code | | | met |
+| dark_shift, dark pixel against 0 V | 2 codes | 1 code | | | met |
+
+The decay of the holds' difference differs by about 3 % between inputs at one corner and follows
+the capacitor corner, so no single figure of sharing puts every input at every corner within 3 %
+of the transfer. The decimator takes the tt figure.
+
+In run O the dark pixel (bench dark_pixel) sampled -0.032 V about 0.832 V and
+converted to 465 against an ideal 485, and 0 V about 0.544 V sampled -0.019 V and converted to
+475 against 496. In the row history the +0.27 V input read 21 or 22 codes under the ideal code
+of the input that each row sampled, as the first row after power-up, after an equal forced row
+and after each opposite full scale. The same figures came from `signoff sim` of row_history and
+dark_pixel at tt on commit 416edd6. Every other row of the specification and of the project's
+own met at its corners in run O, except those on signoff/pending (the trip rows, int1_gain at
+ff_hot, hold_droop_gain at ss_cold, model_match and the logic rows); powerdown read 6.63 nA and
+the phase generator's strobe lag 0.91 ns at ff_hot, its least.
+
 ### The column with int1 drawn
 
 Run J is `signoff sim signoff/helder.toml conversion --corner C` at tt, ss_cold and ff_hot, the
@@ -181,7 +225,7 @@ that failed is on the open list, signoff/pending, which CI prints.
 
 Every run uses gear integration with reltol = 1e-4 and the kit's models at the corner that
 signoff sets. Benches whose circuits hold charge on nodes with no DC path by design (the
-powered-down detector, the open holds, the switched-capacitor nodes) add `.option rshunt`, 1 TOhm
+powered-down detector and modulator, the open holds, the switched-capacitor nodes) add `.option rshunt`, 1 TOhm
 or 10 TOhm to ground on every node, which leaks about 1 pA a node or less.
 
 The conversion bench starts from a discharged circuit on a 1 us supply ramp (`uic`), with the
@@ -203,7 +247,7 @@ so they are not used (Design failures).
 |---|---|---|
 | one conversion run (one row, one input) | 10 minutes of one core | +0.27 V at tt: 808 s of CPU at commit c8d1c43 (pixel decks 5 s, two landing runs 51 and 49 s, full run 703 s), 884 s at commit a527f86 (pixel decks 5 s, one landing run 46 s, full run 833 s) on a machine loaded to 21 runs on 8 cores; 0 V at ss_cold: 939 s at c8d1c43 (full run 810 s); in run I the full runs that reached their end took 945 to 1094 s at each corner, with 15 to 17 runs on 8 cores, and each landing run 48 to 71 s; in run J, 596 to 832 s |
 | one det_trip sample | 60 s | 134 to 142 s of one core on the nominal sample at each corner |
-| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run D: 77 minutes on 8 cores and 526 minutes of CPU; run K (the whole `.ci/run`, int1 extracted): 5247 s (87 minutes) on 8 cores; its conversions took 16066 s and its row history 4476 s of CPU as the bench prints them, and det_trip's 90 samples at about 140 s each add about 210 minutes, so the whole run takes over 550 minutes of CPU (the deck benches print no CPU time, so the total was not measured) |
+| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run O (the whole `.ci/run` on a clean clone of 52b6a76): 5031 s (84 minutes) on 8 cores, with the conversions at 15800 s, the row history at 4224 s and the dark-pixel rows at 1412 s of CPU as the benches print them, and det_trip's 90 samples at about 140 s each; run D: 77 minutes on 8 cores and 526 minutes of CPU; run K (the whole `.ci/run`, int1 extracted): 5247 s (87 minutes) on 8 cores; its conversions took 16066 s and its row history 4476 s of CPU as the bench prints them, and det_trip's 90 samples at about 140 s each add about 210 minutes, so the whole run takes over 550 minutes of CPU (the deck benches print no CPU time, so the total was not measured) |
 
 Both the conversion and the whole run are over the plan's budgets, and a machine with only two
 cores could not finish the run within CI's 120 minutes. The time goes into evaluating the
