@@ -32,8 +32,8 @@ the 53 fF of sharing that the extracted column's hold decay reads at tt (scale 1
 551). At every corner all five inputs converted as the first row after power-down release and
 landed within 4.5 mV of their nominal values. Five full runs stopped on a time step and ran
 again with a capped step, two of them twice. Run O ended in SIGNOFF PASS for signoff/int1.toml
-and SIGNOFF OPEN for signoff/helder.toml, in 5031 s. Run L, `signoff sim signoff/helder.toml conversion --corner tt` at
-commit 9ce6444, gave the same tt figures as run O.
+and SIGNOFF OPEN for signoff/helder.toml, in 5031 s. Run L, `signoff sim signoff/helder.toml
+conversion --corner tt` at commit 9ce6444, gave the same tt figures as run O.
 
 | Nominal input | Code, tt | Ideal, tt | Code, ss_cold | Ideal, ss_cold | Code, ff_hot | Ideal, ff_hot |
 |---|---|---|---|---|---|---|
