@@ -597,3 +597,21 @@ Fix
   and a retry with a capped step can move it. The bench's figures come from one deterministic
   step sequence for each deck (run I's 0 V deck at ss_cold, run again, gave its code of 479
   again), but the residuals of runs I and J (0 to 1.04 LSB where met) are inside that uncertainty.
+
+Landing on mismatch seeds
+-------------------------
+
+Symptom
+  In run M2 (Conversion over mismatch seeds) no seed gave a code. On seeds 1, 2 and 5 the
+  column levels of the first landing run lay 60 to 90 mV from their targets, each correction
+  moved them by 15 to 26 mV, and some corrections left the column near 0 V. On seeds 3 and 4
+  the first landing run stopped at its initial time point.
+
+Cause
+  Probably the pixel instances. The drains and their slopes are found on the pixel deck's own
+  instances, and the kit's mismatch models give each instance its own deviations, so they do not
+  fit the column deck's pixel. This was not checked by a separate run.
+
+Fix
+  None yet. The set stays on the open list (conversion-mismatch).
+
