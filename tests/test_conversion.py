@@ -9,15 +9,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import conversion  # noqa: E402
 
 
-def test_run_all_raises_the_run_that_failed_first():
-    failed = threading.Event()
+def test_run_all_raises_the_run_that_failed_first(monkeypatch):
+    # the other run fails only once run_all has stopped it, as a killed ngspice does
+    ended = threading.Event()
+    monkeypatch.setattr(conversion.spice, "stop_all", ended.set)
 
     def stopped():
-        failed.set()
         raise ValueError("time step too small")
 
     def ended_by_the_others():
-        failed.wait(5)
+        if not ended.wait(5):
+            raise AssertionError("run_all did not stop the other runs")
         raise RuntimeError("exit -9")
 
     with pytest.raises(ValueError, match="time step"):
