@@ -221,25 +221,28 @@ def drains_for(point, inputs, cm=VCM):
     """First drain pairs for the inputs about their common level cm (one or one an input), with the
     levels' slopes against both drains.
 
-    Two Newton passes on a deck of pixels and holds alone; the column's own first cycles then
+    Two Newton passes on decks of pixels and holds alone; the column's own first cycles then
     correct the result, because the floating diffusion's level shifts by millivolts with the
-    time steps that the rest of a deck forces.
+    time steps that the rest of a deck forces. Each pass runs one deck a shift of the drains, all
+    alike in their instances, so that on the mismatch models each input's pixel takes the same
+    deviations in all three and a slope is not the difference of two pixels.
     """
     mapping = follower_map(point)
     targets = np.array([(c + u / 2, c - u / 2) for u, c in zip(inputs, np.broadcast_to(cm, len(inputs)))])
     drains = np.array([(drain_for(r, mapping), drain_for(s, mapping)) for r, s in targets])
     shifts = np.array([(0, 0), (NUDGE, 0), (0, NUDGE)])
     for attempt in range(PASSES):
-        trials = [pair + shift for pair in drains for shift in shifts]
-        levels = np.array(row_levels(point, trials, f"levels{attempt}")).reshape(len(inputs), 3, 2)
+        decks = [(row_levels, point, list(drains + shift), f"levels{attempt}_{n}") for n, shift in enumerate(shifts)]
+        levels = np.array(run_all(decks)).transpose(1, 0, 2)
         slopes = [(levels[k, 1:] - levels[k, 0]).T / NUDGE for k in range(len(inputs))]
         drains = np.array([pair - np.linalg.solve(slope, level[0] - target)
                            for pair, slope, level, target in zip(drains, slopes, levels, targets)])
     return [(tuple(pair), slope) for pair, slope in zip(drains, slopes)]
 
 
-def corrected(point, folder, u, drains, slope, cap=None):
-    """Drains moved by what the column's own first cycles show, up to the signal sample.
+def corrected(point, folder, u, drains, slope, cap=None, cm=VCM):
+    """Drains moved by what the column's own first cycles show, up to the signal sample, toward
+    the input u about the common level cm.
 
     tstep alone caps the step in both decks, so the full run repeats these cycles exactly. The
     column's levels sit 12 to 37 mV from the pixel deck's. One correction leaves under 2 mV on the
@@ -247,7 +250,7 @@ def corrected(point, folder, u, drains, slope, cap=None):
     levels it reads lie within LANDING of their targets.
     """
     folder.mkdir(exist_ok=True)
-    target = np.array([VCM + u / 2, VCM - u / 2])
+    target = np.array([cm + u / 2, cm - u / 2])
     for landing in range(LANDINGS):
         deck = folder / f"landing{landing}.sp"
         deck.write_text(deck_text(point, [(drains, False)], stop=signal_at() + 10e-9, cap=cap))

@@ -32,13 +32,15 @@ def main():
     if not (zero["converted"] and dark["converted"]):
         raise SystemExit("dark_pixel: a first row was not converted, so its code is stale")
 
+    errors = {}
     for name, result in (("zero", zero), ("dark", dark)):
+        ideal = loop.ideal_code(result["u"])
+        errors[name] = result["code"] - ideal
         print(f"input_{name}_v = {result['u']:.6f}")
         print(f"cm_{name}_v = {result['cm']:.6f}")
         print(f"code_{name} = {result['code']}")
-        print(f"ideal_{name} = {loop.ideal_code(result['u'])}")
-    shift = (dark["code"] - loop.ideal_code(dark["u"])) - (zero["code"] - loop.ideal_code(zero["u"]))
-    print(f"shift_codes = {shift}")
+        print(f"ideal_{name} = {ideal}")
+    print(f"shift_codes = {errors['dark'] - errors['zero']}")
 
 
 if __name__ == "__main__":
