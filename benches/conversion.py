@@ -25,7 +25,7 @@ RELEASE = 1.5e-6
 VCOLUMN_BIAS = 1.1
 BOOST = 0.8
 LANDING = 5e-3
-LANDINGS = 3
+LANDINGS = 4
 RETRY_CAPS = (9.7e-9, 8.3e-9)
 PASSES = 2
 NUDGE = 0.01
@@ -247,22 +247,32 @@ def corrected(point, folder, u, drains, slope, cap=None, cm=VCM):
     tstep alone caps the step in both decks, so the full run repeats these cycles exactly. The
     column's levels sit 12 to 37 mV from the pixel deck's. One correction leaves under 2 mV on the
     nominal models but 7 to 8 mV on some mismatch seeds, so the landing runs again until the
-    levels it reads lie within LANDING of their targets.
+    levels it reads lie within LANDING of their targets. A landing still off after a correction
+    shows that the pixel deck's slope does not fit the column's own pixel (on some mismatch seeds
+    it even has the wrong sign), so the column's secant over that correction then replaces it
+    along the step taken (Broyden's update). A landing within LANDING keeps the slope, because a
+    secant over a step of a few millivolts would be mostly the time steps' own noise.
     """
     folder.mkdir(exist_ok=True)
     target = np.array([cm + u / 2, cm - u / 2])
+    drains, slope, last = np.array(drains), np.array(slope), None
     for landing in range(LANDINGS):
         deck = folder / f"landing{landing}.sp"
-        deck.write_text(deck_text(point, [(drains, False)], stop=signal_at() + 10e-9, cap=cap))
+        deck.write_text(deck_text(point, [(tuple(drains), False)], stop=signal_at() + 10e-9, cap=cap))
         values = spice.run(deck, folder)
         try:
             levels = np.array([values["col_reset"], values["col_signal"]])
         except KeyError as missing:
             raise RuntimeError(f"input {u:+.2f} V: the landing run printed no {missing}")
-        drains = tuple(np.array(drains) - np.linalg.solve(slope, levels - target))
-        if np.max(np.abs(levels - target)) < LANDING:
+        landed = np.max(np.abs(levels - target)) < LANDING
+        if last is not None and not landed:
+            step, moved = drains - last[0], levels - last[1]
+            slope = slope + np.outer(moved - slope @ step, step) / (step @ step)
+        last = drains, levels
+        drains = drains - np.linalg.solve(slope, levels - target)
+        if landed:
             break
-    return drains
+    return tuple(float(d) for d in drains)
 
 
 def deck_text(point, rows, stop=None, cap=None):
