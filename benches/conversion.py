@@ -28,7 +28,8 @@ LANDING = 5e-3
 LANDINGS = 4
 RETRY_CAPS = (9.7e-9, 8.3e-9)
 PASSES = 2
-NUDGE = 0.01
+NUDGE = 0.05  # drain shift for a slope, large against the signal level's few millivolts of step noise between decks
+MAX_STEP = 0.5  # largest drain correction in one pass, above the 0.34 V of a first pass at tt
 FIRST_COUNTED = 21
 LAST_COUNTED = 116
 CYCLES = LAST_COUNTED - FIRST_COUNTED + 1
@@ -217,6 +218,12 @@ def row_levels(point, drains, name):
         raise RuntimeError(f"pixel levels: ngspice printed no {missing}")
 
 
+def limited(step):
+    """A drain correction scaled down to MAX_STEP, so that a slope read near a flat spot of the
+    pixel cannot throw the drains out of its range."""
+    return step * min(1.0, MAX_STEP / np.max(np.abs(step)))
+
+
 def drains_for(point, inputs, cm=VCM):
     """First drain pairs for the inputs about their common level cm (one or one an input), with the
     levels' slopes against both drains.
@@ -225,7 +232,9 @@ def drains_for(point, inputs, cm=VCM):
     correct the result, because the floating diffusion's level shifts by millivolts with the
     time steps that the rest of a deck forces. Each pass runs one deck a shift of the drains, all
     alike in their instances, so that on the mismatch models each input's pixel takes the same
-    deviations in all three and a slope is not the difference of two pixels.
+    deviations in all three and a slope is not the difference of two pixels. The signal level
+    moves by a few millivolts between such decks with their own step sequences, so the shift is
+    NUDGE = 50 mV.
     """
     mapping = follower_map(point)
     targets = np.array([(c + u / 2, c - u / 2) for u, c in zip(inputs, np.broadcast_to(cm, len(inputs)))])
@@ -235,7 +244,7 @@ def drains_for(point, inputs, cm=VCM):
         decks = [(row_levels, point, list(drains + shift), f"levels{attempt}_{n}") for n, shift in enumerate(shifts)]
         levels = np.array(run_all(decks)).transpose(1, 0, 2)
         slopes = [(levels[k, 1:] - levels[k, 0]).T / NUDGE for k in range(len(inputs))]
-        drains = np.array([pair - np.linalg.solve(slope, level[0] - target)
+        drains = np.array([pair - limited(np.linalg.solve(slope, level[0] - target))
                            for pair, slope, level, target in zip(drains, slopes, levels, targets)])
     return [(tuple(pair), slope) for pair, slope in zip(drains, slopes)]
 
@@ -269,7 +278,7 @@ def corrected(point, folder, u, drains, slope, cap=None, cm=VCM):
             step, moved = drains - last[0], levels - last[1]
             slope = slope + np.outer(moved - slope @ step, step) / (step @ step)
         last = drains, levels
-        drains = drains - np.linalg.solve(slope, levels - target)
+        drains = drains - limited(np.linalg.solve(slope, levels - target))
         if landed:
             break
     return tuple(float(d) for d in drains)

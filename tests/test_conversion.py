@@ -2,6 +2,7 @@ import sys
 import threading
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -28,3 +29,8 @@ def test_run_all_raises_the_run_that_failed_first(monkeypatch):
 
 def test_run_all_returns_results_in_order():
     assert conversion.run_all([(lambda: 1,), (lambda x: x + 1, 2)]) == [1, 3]
+
+
+def test_limited_scales_a_large_step_and_keeps_a_small_one():
+    assert conversion.limited(np.array([0.1, -0.2])) == pytest.approx([0.1, -0.2])
+    assert conversion.limited(np.array([-2.0, 1.0])) == pytest.approx([-conversion.MAX_STEP, conversion.MAX_STEP / 2])
