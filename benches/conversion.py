@@ -28,7 +28,8 @@ LANDING = 5e-3
 LANDINGS = 4
 RETRY_CAPS = (9.7e-9, 8.3e-9)
 PASSES = 2
-NUDGE = 0.05  # drain shift for a slope, large against the signal level's few millivolts of step noise between decks
+NUDGE = 0.01  # drain shift for a slope where all shifts share one deck and its step sequence
+NUDGE_APART = 0.05  # the shift where each has a deck, large against the signal level's few millivolts of step noise between decks
 MAX_STEP = 0.5  # largest drain correction in one pass, above the 0.34 V of a first pass at tt
 FIRST_COUNTED = 21
 LAST_COUNTED = 116
@@ -230,20 +231,28 @@ def drains_for(point, inputs, cm=VCM):
 
     Two Newton passes on decks of pixels and holds alone; the column's own first cycles then
     correct the result, because the floating diffusion's level shifts by millivolts with the
-    time steps that the rest of a deck forces. Each pass runs one deck a shift of the drains, all
-    alike in their instances, so that on the mismatch models each input's pixel takes the same
-    deviations in all three and a slope is not the difference of two pixels. The signal level
-    moves by a few millivolts between such decks with their own step sequences, so the shift is
-    NUDGE = 50 mV.
+    time steps that the rest of a deck forces. On the nominal models every pixel instance is
+    alike, so one deck holds all three drain shifts of every input and they share its step
+    sequence. On the kit's mismatch models each instance draws its own deviations, so a slope
+    there would be the difference of two pixels: each pass then runs one deck a shift, all alike in
+    their instances, so that each input's pixel takes the same deviations in all three. The signal
+    level moves by a few millivolts between decks with their own step sequences, so the shift is
+    then NUDGE_APART.
     """
     mapping = follower_map(point)
     targets = np.array([(c + u / 2, c - u / 2) for u, c in zip(inputs, np.broadcast_to(cm, len(inputs)))])
     drains = np.array([(drain_for(r, mapping), drain_for(s, mapping)) for r, s in targets])
-    shifts = np.array([(0, 0), (NUDGE, 0), (0, NUDGE)])
+    apart = "_mismatch" in point["header"].read_text()
+    nudge = NUDGE_APART if apart else NUDGE
+    shifts = np.array([(0, 0), (nudge, 0), (0, nudge)])
     for attempt in range(PASSES):
-        decks = [(row_levels, point, list(drains + shift), f"levels{attempt}_{n}") for n, shift in enumerate(shifts)]
-        levels = np.array(run_all(decks)).transpose(1, 0, 2)
-        slopes = [(levels[k, 1:] - levels[k, 0]).T / NUDGE for k in range(len(inputs))]
+        if apart:
+            decks = [(row_levels, point, list(drains + shift), f"levels{attempt}_{n}") for n, shift in enumerate(shifts)]
+            levels = np.array(run_all(decks)).transpose(1, 0, 2)
+        else:
+            trials = [pair + shift for pair in drains for shift in shifts]
+            levels = np.array(row_levels(point, trials, f"levels{attempt}")).reshape(len(inputs), 3, 2)
+        slopes = [(levels[k, 1:] - levels[k, 0]).T / nudge for k in range(len(inputs))]
         drains = np.array([pair - limited(np.linalg.solve(slope, level[0] - target))
                            for pair, slope, level, target in zip(drains, slopes, levels, targets)])
     return [(tuple(pair), slope) for pair, slope in zip(drains, slopes)]

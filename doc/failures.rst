@@ -608,10 +608,17 @@ Symptom
   the first landing run stopped at its initial time point.
 
 Cause
-  Probably the pixel instances. The drains and their slopes are found on the pixel deck's own
-  instances, and the kit's mismatch models give each instance its own deviations, so they do not
-  fit the column deck's pixel. This was not checked by a separate run.
+  The pixel instances. The drains and their slopes were found on the pixel deck's own
+  instances, three an input, and the kit's mismatch models give each instance its own
+  deviations, so a slope was the difference of two pixels: in run M2's seed 1 a 10 mV shift of
+  the diode drain moved the reset level, taken before the diode is read, by 4.5 mV. With the three shifts in three decks
+  alike in their instances the slopes are one pixel's, but a 10 mV shift was then no larger than
+  the few millivolts by which the signal level moves between decks with their own step sequences:
+  on seed 2 the slopes read -0.46 to +1.27, and on seed 5 a slope of 0.10 threw a diode drain to
+  -38 V in the second pass.
 
 Fix
-  None yet. The set stays on the open list (conversion-mismatch).
-
+  Each pass runs one deck a drain shift (commit 7c08bac); the shift is 50 mV and no correction
+  moves a drain by more than 0.5 V (commit 51561c5); a landing still off after a correction takes
+  the column's own secant over that step in place of the pixel deck's slope, up to four landing
+  runs (commit 082644b). The conversion over mismatch seeds records the runs.

@@ -86,3 +86,76 @@ own deviations, which probably explains the first landing runs lying 60 to 90 mV
 on the nominal models) and the slopes not matching the column's pixel. This was not checked by a
 separate run. The set stays on the open list.
 
+
+Run M3
+------
+
+Run M3 is `make mismatch JOBS=2` from 15:37 to 16:33 on 2026-12-23, alone on the machine. It
+started on commit 7c08bac, whose pixel decks run one deck a drain shift, alike in their instances,
+so that each slope is read on one pixel. The bench's source was changed in the checkout while the
+run went on: seeds 4 and 5 started at 16:17 with the landing of commit 082644b (the column's own
+secant after a landing that misses), the nominal models and seeds 1 to 3 with that of 7c08bac.
+The two differ only where a landing still misses after a correction; on seed 4 none did (its
+column levels lay within 5 mV after the first correction), so its result is what either gives.
+The residuals are those of the fit of measure/fit.py
+on each seed's printed inputs and codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Codes (ideal 52, 282, 512, 742 or 743, 972)
+     - Residuals, LSB
+     - Gain, offset
+     - inl_lsb
+   * - nominal
+     - 28, 261, 491, 722, 953
+     - -1, 0, 0, 0, +1
+     - 1.0021, -25.0 mV
+     - 0.998
+   * - 1
+     - 3, 234, 465, 696, 928
+     - 0, 0, 0, 0, +1
+     - 1.0032, -55.7 mV
+     - 0.997
+   * - 2
+     - none: the 0 V input landed at -0.1425 V
+     -
+     -
+     -
+   * - 3
+     - 41, 273, 503, 733, 964
+     - -1, 0, 0, 0, 0
+     - 1.0009, -11.2 mV
+     - 0.999
+   * - 4
+     - 27, 259, 489, 719, 951
+     - 0, +1, 0, -1, 0
+     - 1.0040, -27.2 mV
+     - 0.996
+   * - 5
+     - none: the pixel deck set the 0 V input's diode drain to -38 V
+     -
+     -
+     -
+
+Each input was sampled within 1 mV of its nominal value (-540.1 to +539.6 mV). The levels of the
+pixel decks explain both failures. On seed 2 the signal level's slope against the diode drain
+read -0.46 to +1.27 between the five inputs of one deck pass, against 0.6 to 0.8 on the nominal
+models, and the column deck's landing then moved the diode drain the wrong way (to 3.5 V). The
+three decks of a pass share their instances, so these slopes are not two pixels apart any more;
+the signal level moves by a few millivolts between decks that take different step sequences, and
+with a 10 mV shift that noise is as large as the slope. On seed 5 such a slope of 0.10 threw the
+0 V input's diode drain from 1.64 to 3.52 V, where the level no longer moves with it, and the
+second pass to -38 V.
+
+Commit 51561c5 shifts each drain by 50 mV for a slope and limits a correction to 0.5 V. Run
+again by hand on the pixel decks and landing runs alone (no conversion), the nominal models and
+seed 5 landed all five inputs within 5 mV in two landing runs, and on seed 2 the 0 V input's first
+landing run stopped on a time step during the supply ramp (0.43 us), a stop that the bench's
+stepped retries meet; its pixel decks gave slopes of 0.56 to 0.91 and sane drains.
+
+The offsets spread from -11 to -56 mV over four seeds about the nominal -25 mV, about
+20 LSB each way: a column's offset is a fixed-pattern error of tens of codes, which the
+specification leaves to the gain and offset fit. Seed 1 put the -0.54 V input at code 3, so an
+offset about 4 mV further down would clip the bottom of the bench's range.
