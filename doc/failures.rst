@@ -618,7 +618,17 @@ Cause
   -38 V in the second pass.
 
 Fix
-  Each pass runs one deck a drain shift (commit 7c08bac); the shift is 50 mV and no correction
-  moves a drain by more than 0.5 V (commit 51561c5); a landing still off after a correction takes
-  the column's own secant over that step in place of the pixel deck's slope, up to four landing
-  runs (commit 082644b). The conversion over mismatch seeds records the runs.
+  On the mismatch models each pass runs one deck a drain shift (commit 7c08bac), the shift is
+  50 mV, and no correction moves a drain by more than 0.5 V (commit 51561c5); a landing still off
+  after a correction takes the column's own secant over that step in place of the pixel deck's
+  slope, up to four landing runs (commit 082644b). The conversion over mismatch seeds records the
+  runs.
+
+  The split decks first served every model set. Run P, the whole CI run on a clean clone of
+  51561c5, then ended in SIGNOFF FAIL: the row history's deck after a fall stopped on a time step
+  at 22.25 us, and dark_shift read 3 codes against 2 (zero row 474 against an ideal 496, dark row
+  468 against 487), where run O had read 1. The conversion rows held (0.996, 0.992 and 0.000 LSB).
+  On the nominal models every pixel instance is alike, so the bench there keeps one deck for all
+  three shifts and a 10 mV shift (commit ec22c3b). Its second pixel deck and the first landing
+  decks of the five inputs at tt, written out by hand at ec22c3b, are those of run O but for their
+  file paths.

@@ -149,7 +149,9 @@ with a 10 mV shift that noise is as large as the slope. On seed 5 such a slope o
 0 V input's diode drain from 1.64 to 3.52 V, where the level no longer moves with it, and the
 second pass to -38 V.
 
-Commit 51561c5 shifts each drain by 50 mV for a slope and limits a correction to 0.5 V. Run
+Commit 51561c5 shifts each drain by 50 mV for a slope and limits a correction to 0.5 V; commit
+ec22c3b keeps the decks a shift and the 50 mV for the mismatch models alone (Design failures,
+Landing on mismatch seeds). Run
 again by hand on the pixel decks and landing runs alone (no conversion), the nominal models and
 seed 5 landed all five inputs within 5 mV in two landing runs, and on seed 2 the 0 V input's first
 landing run stopped on a time step during the supply ramp (0.43 us), a stop that the bench's
