@@ -161,3 +161,17 @@ The offsets spread from -11 to -56 mV over four seeds about the nominal -25 mV, 
 20 LSB each way: a column's offset is a fixed-pattern error of tens of codes, which the
 specification leaves to the gain and offset fit. Seed 1 put the -0.54 V input at code 3, so an
 offset about 4 mV further down would clip the bottom of the bench's range.
+
+Run M4
+------
+
+Run M4 is `make mismatch JOBS=2` at the lowest scheduling priority on a clean clone of commit
+51561c5, from 16:37 on 2026-12-23, beside runs P and Q. Its mismatch seeds take the landing that
+commit ec22c3b keeps for the mismatch models; its nominal point took the split decks that
+ec22c3b no longer uses there. At 20:05, when this record was written, it had not ended. Seed 1
+had converted: codes 2, 235, 465, 696 and 928 against ideal codes 52, 282, 513, 742 and 973,
+residuals 0, +1, 0, 0 and 0 LSB, gain 1.0053, offset -55.6 mV, inl_lsb 0.995. On seeds 2 and 3
+all five inputs had landed within 5 mV after their first correction (seed 2's 0 V input after a
+landing run that stopped at 0.428 us and ran again capped) and their full runs were still going;
+seeds 4 and 5 and the nominal point had given no codes yet. The set stays on the open list until
+a run gives all five seeds.

@@ -35,6 +35,15 @@ again with a capped step, two of them twice. Run O ended in SIGNOFF PASS for sig
 and SIGNOFF OPEN for signoff/helder.toml, in 5031 s. Run L, `signoff sim signoff/helder.toml
 conversion --corner tt` at commit 9ce6444, gave the same tt figures as run O.
 
+Run Q is the whole `.ci/run` on a clean clone of commit ec22c3b with an empty HOME on 2026-12-23,
+after the bench's landing was mended for the mismatch models (Conversion over mismatch seeds, in
+doc/). On the nominal models its pixel and landing decks are those of run O, and it gave run O's
+conversion figures below, with the same time-step stops, row_spread 1 code and dark_shift 1 code.
+It ended in SIGNOFF PASS for signoff/int1.toml and SIGNOFF OPEN for signoff/helder.toml in
+6342 s, with `make mismatch` running beside it at the lowest priority. Run P, the whole `.ci/run` on a clean clone of
+commit 51561c5, whose split pixel decks served every model set, ended in SIGNOFF FAIL on the
+row history and dark_shift (Design failures, Landing on mismatch seeds).
+
 | Nominal input | Code, tt | Ideal, tt | Code, ss_cold | Ideal, ss_cold | Code, ff_hot | Ideal, ff_hot |
 |---|---|---|---|---|---|---|
 | -0.54 V | 29 | 52 | 30 | 52 | 28 | 52 |
@@ -247,7 +256,7 @@ so they are not used (Design failures).
 |---|---|---|
 | one conversion run (one row, one input) | 10 minutes of one core | +0.27 V at tt: 808 s of CPU at commit c8d1c43 (pixel decks 5 s, two landing runs 51 and 49 s, full run 703 s), 884 s at commit a527f86 (pixel decks 5 s, one landing run 46 s, full run 833 s) on a machine loaded to 21 runs on 8 cores; 0 V at ss_cold: 939 s at c8d1c43 (full run 810 s); in run I the full runs that reached their end took 945 to 1094 s at each corner, with 15 to 17 runs on 8 cores, and each landing run 48 to 71 s; in run J, 596 to 832 s |
 | one det_trip sample | 60 s | 134 to 142 s of one core on the nominal sample at each corner |
-| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run O (the whole `.ci/run` on a clean clone of 52b6a76): 5031 s (84 minutes) on 8 cores, with the conversions at 15800 s, the row history at 4224 s and the dark-pixel rows at 1412 s of CPU as the benches print them (357 minutes), and det_trip's 90 samples at about 140 s each (about 210 minutes), so over 560 minutes of CPU in all (the deck benches print no CPU time, so the total was not measured); run D: 77 minutes on 8 cores and 526 minutes of CPU; run K (the whole `.ci/run`, int1 extracted): 5247 s (87 minutes) on 8 cores; its conversions took 16066 s and its row history 4476 s of CPU as the bench prints them, and det_trip's 90 samples at about 140 s each add about 210 minutes, so the whole run takes over 550 minutes of CPU (the deck benches print no CPU time, so the total was not measured) |
+| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run Q (the whole `.ci/run` on a clean clone of ec22c3b, with `make mismatch` beside it at the lowest priority): 6342 s (106 minutes) on 8 cores; run P (51561c5, the same load): 5084 s, with the conversions at 14882 s, the row history at 4361 s and the dark-pixel rows at 1717 s of CPU as the benches print them; run O (the whole `.ci/run` on a clean clone of 52b6a76): 5031 s (84 minutes) on 8 cores, with the conversions at 15800 s, the row history at 4224 s and the dark-pixel rows at 1412 s of CPU as the benches print them (357 minutes), and det_trip's 90 samples at about 140 s each (about 210 minutes), so over 560 minutes of CPU in all (the deck benches print no CPU time, so the total was not measured); run D: 77 minutes on 8 cores and 526 minutes of CPU; run K (the whole `.ci/run`, int1 extracted): 5247 s (87 minutes) on 8 cores; its conversions took 16066 s and its row history 4476 s of CPU as the bench prints them, and det_trip's 90 samples at about 140 s each add about 210 minutes, so the whole run takes over 550 minutes of CPU (the deck benches print no CPU time, so the total was not measured) |
 
 Both the conversion and the whole run are over the plan's budgets, and a machine with only two
 cores could not finish the run within CI's 120 minutes. The time goes into evaluating the
