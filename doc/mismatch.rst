@@ -173,5 +173,11 @@ had converted: codes 2, 235, 465, 696 and 928 against ideal codes 52, 282, 513, 
 residuals 0, +1, 0, 0 and 0 LSB, gain 1.0053, offset -55.6 mV, inl_lsb 0.995. On seeds 2 and 3
 all five inputs had landed within 5 mV after their first correction (seed 2's 0 V input after a
 landing run that stopped at 0.428 us and ran again capped) and their full runs were still going;
-seeds 4 and 5 and the nominal point had given no codes yet. The set stays on the open list until
-a run gives all five seeds.
+seeds 4 and 5 and the nominal point had given no codes yet. The run was ended with the work
+session that started it, before any further seed converted, and its output was not kept, so seed
+1 above is all it gave.
+
+The set stays on the open list. It runs again once int1 is redrawn in common centroid with
+mirrored halves, because the offset that spreads from -11 to -56 mV over these seeds is a
+property of the present drawn int1 (design review, finding E2), and a set on the present layout
+would be replaced by that run.
