@@ -24,8 +24,42 @@ vcol src 0 pwl(0 0.18 0.8u 0.18 0.801u 0.57
 rcol src col 1k
 xdut vdd 0 col shr shs hr hs holds
 
-* the open holds have no dc path, so the operating point starts them from the first row's levels
-.ic v(hr)=0.18 v(hs)=0.57
+* column wire estimates
+cw_hr hr 0 10f
+cw_hs hs 0 10f
+
+* detector copy of hr, closed in the last cycle of every reset window
+vsd sd_in 0 pwl(0 0 0.5u 0 0.501u {vdd} 0.6u {vdd} 0.601u 0
++ 1.7u 0 1.701u {vdd} 1.8u {vdd} 1.801u 0
++ 2.9u 0 2.901u {vdd} 3.0u {vdd} 3.001u 0
++ 4.1u 0 4.101u {vdd} 4.2u {vdd} 4.201u 0)
+vsdb sdb_in 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 0.6u 0 0.601u {vdd}
++ 1.7u {vdd} 1.701u 0 1.8u 0 1.801u {vdd}
++ 2.9u {vdd} 2.901u 0 3.0u 0 3.001u {vdd}
++ 4.1u {vdd} 4.101u 0 4.2u 0 4.201u {vdd})
+xdsd vdd 0 sd_in sd driver
+xdsdb vdd 0 sdb_in sdb driver
+xsdn hr sd hdr 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsdp hr sdb hdr vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc16 hdr 0 cap_cmim w=32u l=32u
+cw62 hdr 0 3f
+
+* detector input capacitors on hs, their summing node taken as vcm
+vcm_src vcm_s 0 0.55
+rcm vcm_s vcm 100
+xc20 hs vcm cap_cmim w=3.65u l=3.65u
+xc21 hs vcm cap_cmim w=3.65u l=3.65u
+xc22 hs vcm cap_cmim w=3.65u l=3.65u
+xc23 hs vcm cap_cmim w=3.65u l=3.65u
+
+* int1 samplers, held open as while the phases are idle, bottom plates on vcm
+xsi1n vcm 0 hr 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsi1p vcm vdd hr vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsi2n vcm 0 hs 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsi2p vcm vdd hs vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* the open holds and the copy have no dc path, so the operating point starts them from the first row's levels
+.ic v(hr)=0.18 v(hs)=0.57 v(hdr)=0.18
 
 .save v(src) v(hr) v(hs)
 .tran {tstep} 25.4u

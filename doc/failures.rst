@@ -632,3 +632,40 @@ Fix
   three shifts and a 10 mV shift (commit ec22c3b). Its second pixel deck and the first landing
   decks of the five inputs at tt, written out by hand at ec22c3b, are those of run O but for their
   file paths.
+
+Phase timing with the real gate loads
+-------------------------------------
+
+Symptom
+  Once phases_check loaded each phase with the switch gates that it drives in int1, int2 and the
+  quantizer (91 devices copied from the blocks) in place of an ideal 200 fF, the least
+  non-overlap at ff_hot fell from 1.08 to 0.92 ns and the early lead from 1.09 to 0.93 ns, under
+  the 1 ns minimum. At tt and ss_cold both stayed within 1 to 2 ns.
+
+Cause
+  The real loads are 12 to 47 fF of gate charge a phase, well under 200 fF, so the phase edges are
+  faster and the delays timed from the loaded late phase are shorter. Adding the extracted int1's
+  wiring to the phase lines moved the figures by 0.01 ns. The delays follow the supply by about
+  2.2 to 1 over the ranges, and ss_hot_low already read 2.08 ns with the ideal loads, so no plain
+  lengthening of the delay fits every corner and crossing.
+
+Fix
+  Not built yet. The delay stage must follow the supply less, for example a current-starved stage
+  fed from the bias. The rows stay on the open list with their figures.
+
+Reset hold short after the detector copy
+----------------------------------------
+
+Symptom
+  With the detector's copy of hr and int1's samplers on the holds, hold_settle read 1.37 mV at
+  ss_cold after the step from 0.18 to 0.57 V, against 0.12 mV. Steps to 0.25 and 0.85 V settled
+  within 0.07 mV, and tt and ff_hot within 0.011 mV.
+
+Cause
+  The copy switch, a transmission gate of 2 um NMOS and 4 um PMOS, conducts little near 0.57 V at
+  1.08 V and -40 C. In its one-cycle window the 1.6 pF copy rises only from 0.18 to 0.535 V, and
+  it still draws charge from hr when the window closes.
+
+Fix
+  Not built yet. A wider or boosted copy switch, a longer copy window or a smaller copy
+  capacitor, chosen together with the detector's trip rows. The row stays on the open list.
