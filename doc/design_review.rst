@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
-cases by hand. A second reading of the plan and the specification added the cases R1 to R4. Each
-row gives the failing case, its severity, the fix taken and the run or test that now covers it.
+cases by hand. A second reading of the plan and the specification added the cases R1 to R4, the
+review of the landed column the cases L1 to L7, and the review of the corners and layout landings
+the cases E1 to E9. Each row gives the failing case, its severity, the fix taken and the run or
+test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +119,9 @@ row gives the failing case, its severity, the fix taken and the run or test that
        as a first row, and the own row dark_shift compares their codes
 
 The landed column was then read block by block and its conversion rerun, which gave the cases
-L1 to L7.
+L1 to L7. The corners and layout landings were read later as netlists, extraction and results,
+with added conversions at tt on inputs the bench does not use and on one deck under several
+simulator settings, which gave the cases E1 to E9.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +191,96 @@ L1 to L7.
      - The bench sets each input in the row's own timing and checks it lies within 5 mV of its
        nominal value, and prints the fitted gain against the ideal transfer.
      - conversion (input landing, gain as conversion_gain, 0.95 to 1.05)
+   * - E1
+     - The drawn int1 couples ck about 0.8 fF onto the floating top plate tn and almost nothing
+       onto tp, so every cycle leaves about 0.8 fC more on the n side and the loop turns it into
+       the offset of about -25 mV that every conversion shows. Inputs from -0.600 to about
+       -0.575 V all read code 0 and no code above about 1005 is reached, which the fit over the
+       five bench inputs hides.
+     - high
+     - Not built yet. int1 will be redrawn in common centroid with its p and n halves mirrored,
+       so every clock and switched net couples equally onto tp and tn, and a row of the
+       project's own will hold the conversion's fitted offset within 3 mV at every corner.
+     - the offset row of the conversion at every corner and the tp and tn coupling in the
+       extraction of int1, once built
+   * - E2
+     - Over the mismatch seeds the conversion's offset spreads from -11 to -56 mV (runs M3 and
+       M4), far more than int1's input pair explains, so a column loses up to 56 mV of its range
+       and carries a fixed-pattern error of about 20 codes each way. The source was not traced.
+     - high
+     - Not built yet. The source will be traced with the mismatch seeds on short benches (int1
+       alone, the samplers, the holds) and mended in int1 redrawn in common centroid with
+       mirrored halves, and the conversion over mismatch seeds runs again on it.
+     - `make mismatch` on the redrawn int1, recorded in Conversion over mismatch seeds, once
+       run
+   * - E3
+     - The code of one conversion deck moved by several codes with the step sequence, and the
+       cause was not known, so every residual carried an uncertainty of unknown origin.
+     - medium
+     - The failure note (Design failures, Code moved by the step sequence) gives the cause: the
+       sampled input moves with the step sequence, while the code less the ideal code of the
+       sampled input stays within one code. Each code is judged against the input that its own
+       run sampled.
+     - the recorded comparison of two simulator settings in Simulator setting of the column
+       benches
+   * - E4
+     - The trip rows judge the detector on a stand-in hold (an NMOS switch and a capacitor) and
+       not on the holds block. Near 0.55 V at ss_cold the detector's copy switch of hr leaves
+       about a third of a change unsettled on its 1.6 pF copy, which fits the reset-hold trips
+       reading about 4 mV high there, and the fall is strobed before the stage has settled.
+     - high
+     - Not built yet. det_trip will judge the detector on the holds block in the column's own
+       row sequence (E9), with the copy of hr and the fall decision settled in their windows at
+       ss_cold, before a further trip attempt with offset storage if the spread still misses.
+     - trip_rise, trip_fall, trip_rise_hr and trip_fall_hr at every corner on that bench, once
+       built
+   * - E5
+     - int1's capacitors are single units in mirrored rows, so a linear gradient separates Cs1
+       from Cs2 and Ci1 from Ci2 where the specification asks for common centroid. The paired
+       sensitive nets differ by 3 to 7 fF in the extraction (vgp and vgn 18.6 and 25.5 fF, d1
+       and d2 38.7 and 45.7 fF, tp and tn 25.0 and 21.9 fF).
+     - high
+     - Not built yet. Each capacitor will be split into units placed in common centroid with
+       dummies, and the p and n routing mirrored (E1), so each pair of nets lies within 1 fF in
+       the extraction.
+     - DRC, LVS and settle of the redrawn int1 in its own configuration, and the extraction
+       balance in First integrator layout, once drawn
+   * - E6
+     - Two benches did not load a block with its next stage. phases_check loaded every phase
+       with a fixed capacitor in place of the switch gates it drives, and hold_settle loaded the
+       holds with neither int1's samplers nor the detector's copy switch.
+     - medium
+     - phases_check loads each phase with the gates of the switches it drives in int1, int2 and
+       the quantizer, and hold_settle loads the holds with int1's samplers and the detector's
+       copy switch.
+     - phases_check and hold_settle at every corner
+   * - E7
+     - The crossings ran before the quantizer strobe moved after phi2, so phases_strobe_lag was
+       never run at the crossings, among them ff_cold_high, where the phase generator is
+       fastest.
+     - low
+     - `make crossings` runs again on the present phase generator and records
+       phases_strobe_lag.
+     - Crossings of the ranges
+   * - E8
+     - The whole CI run stayed far over the plan's time and CPU budgets and came close to CI's
+       hard limit, with the model, the logic flow and two planted faults still to be added.
+       Nearly all of a conversion's time goes into device evaluation at the steps crowded after
+       each clock edge, and det_trip's time into its switching edges.
+     - high
+     - The column benches run at a looser truncation setting chosen by measurement, and
+       det_trip is cut to within a minute a sample.
+     - the CI wall and CPU time under Budgets in the helder-column overview, and cpu-budget on
+       signoff/pending until the whole run meets the plan's 40 minutes on 8 cores and 200
+       minutes of CPU
+   * - E9
+     - In a sequence of four rows on the column at ff_hot, a change of 28.2 mV from the stored
+       reference repeated, beyond the 26 mV edge of the trip window, and the repeated code stood
+       24 codes from the row's own. The rise trip reads near 31 mV there, against about 20 mV in
+       det_trip on its stand-in holds, while every decision was right at tt and ss_cold.
+     - high
+     - Not built yet. The trip point will be judged in the column's own row sequence, the
+       first row after power-up and then rows on the holds block at a pixel's levels, and the
+       cause of the high rise trip at ff_hot found and mended.
+     - the trip rows at every corner on that bench, and a row-sequence case at
+       ff_hot in which a 28 mV change converts, once built
