@@ -49,7 +49,7 @@ JOBS ?= 2
 crossings: cosim
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 -j 1 --out build/crossings/$$0.$$1 \
 	    > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1: signoff sim failed" >> build/crossings/failed.txt'
 	cat build/crossings/*.log | grep -E '^(row|[a-z0-9_]+ [a-z_]+[ :])' > build/crossings/summary.txt
 	cat build/crossings/summary.txt

@@ -668,4 +668,6 @@ Cause
 
 Fix
   Not built yet. A wider or boosted copy switch, a longer copy window or a smaller copy
-  capacitor, chosen together with the detector's trip rows. The row stays on the open list.
+  capacitor, chosen together with the detector's trip rows. The row stays on the open list, and
+  so does the crossing of slow transistors at 1.08 V and 105 C, which reads 0.152 mV from the
+  same cause (Crossings of the ranges).
