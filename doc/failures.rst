@@ -671,3 +671,29 @@ Fix
   capacitor, chosen together with the detector's trip rows. The row stays on the open list, and
   so does the crossing of slow transistors at 1.08 V and 105 C, which reads 0.152 mV from the
   same cause (Crossings of the ranges).
+
+Trip points follow the truncation setting
+-----------------------------------------
+
+Symptom
+  At a fixed trial of 20 mV at tt, the fall overdrive at the strobe (outr less outs, 1 ns before
+  sf) read 6.01 mV with the deck's setting, 8.22 mV with trtol = 2 and chgtol = 3e-15, and
+  8.58 mV with trtol = 1 and chgtol = 1e-15. Searched on the nominal sample, fall_mv read 18.75,
+  18.25 and 17.75 mV, and at ss_cold fall_hr_mv moved by 1 mV. Looser settings moved the trip
+  points the other way: chgtol = 1e-13 moved fall_mv and fall_hr_mv by 0.5 mV, trtol = 35 moved
+  rise_mv and fall_hr_mv by 0.5 mV, and chgtol = 1e-12 moved rise_mv to 14.75 mV and flagged a
+  repeat row. A step cap of 50 or 100 ns stopped on a time step at a control edge of a repeat row
+  (det_en_s rise, sr strobe), reported at node vcm, whose 100 pF only dominates the collapsed step.
+
+Cause
+  The strobes sample the stage outputs 50 ns after the threshold steps, while the overdrive is
+  still falling by about 1 mV/ns (from 41 to 6 mV in the last 20 ns before the fall strobe), so
+  each decision follows the truncation error of that settling. Each trial row gives exactly one
+  decision, because the latch that is not searched sits about 130 mV from its threshold, so the
+  four searches of 64 outcomes need their 24 trial rows.
+
+Fix
+  None in the bench. det_trip keeps its truncation setting and its 10 ns step cap, so its
+  sample time stays about 140 s of one core. Its trip points are good to about 1 mV until the
+  strobes come after the stage has settled, which is the settled fall decision that the detector
+  still needs (design review, finding E4).
