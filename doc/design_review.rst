@@ -252,15 +252,18 @@ simulator settings, which gave the cases E1 to E9.
      - medium
      - phases_check loads each phase with the gates of the switches it drives in int1, int2 and
        the quantizer, and hold_settle loads the holds with int1's samplers and the detector's
-       copy switch.
+       copy switch. With these loads the non-overlap and early lead read 0.92 and 0.93 ns at
+       ff_hot and the hold error 1.37 mV at ss_cold, so those rows are open until the phase
+       delay and the copy switch are redesigned (Design failures, Phase timing with the real
+       gate loads, and Reset hold short after the detector copy).
      - phases_check and hold_settle at every corner
    * - E7
      - The crossings ran before the quantizer strobe moved after phi2, so phases_strobe_lag was
        never run at the crossings, among them ff_cold_high, where the phase generator is
        fastest.
      - low
-     - `make crossings` runs again on the present phase generator and records
-       phases_strobe_lag.
+     - `make crossings` ran again on the present phase generator with the loaded benches.
+       phases_strobe_lag reads 0.75 ns at its least, at ff_cold_high, against its 0.5 ns.
      - Crossings of the ranges
    * - E8
      - The whole CI run stayed far over the plan's time and CPU budgets and came close to CI's
@@ -268,8 +271,13 @@ simulator settings, which gave the cases E1 to E9.
        Nearly all of a conversion's time goes into device evaluation at the steps crowded after
        each clock edge, and det_trip's time into its switching edges.
      - high
-     - The column benches run at a looser truncation setting chosen by measurement, and
-       det_trip is cut to within a minute a sample.
+     - Not met yet. chgtol = 3e-14 kept every residual it gave within one code of the present
+       setting and took about a third off a run, but stopped ten times on 6 of 20 decks, most
+       at the falling edge of the quantizer strobe, and one input three times, so the column
+       benches keep the present setting (Simulator setting of the column benches). det_trip's
+       trip points move by up to 1 mV with the truncation setting, because its strobes sample
+       a stage still settling, so it keeps its setting and about 140 s a sample (Design
+       failures, Trip points follow the truncation setting).
      - the CI wall and CPU time under Budgets in the helder-column overview, and cpu-budget on
        signoff/pending until the whole run meets the plan's 40 minutes on 8 cores and 200
        minutes of CPU

@@ -589,14 +589,20 @@ Symptom
   9.7 ns. Each was `ngspice -b` on the deck as the bench wrote it, with only the cap changed.
 
 Cause
-  Not found. The strobe change between runs I and J left the spread at seven codes, so the
-  kick on the holds that it removed is not the source.
+  The sampled input, not the modulator. The +0.27 V deck at tt, run at commit 1b68700 under eight
+  settings (no cap, caps of 9.7 and 8.3 ns, xtrtol = 14, chgtol = 3e-14, chgtol = 1e-13 with an
+  8.3 ns cap, the drains of another landing, the detector removed), gave codes from 690 to 743,
+  and the input that each run sampled on the holds moved with them, from 0.2332 to 0.2973 V. The
+  code less the ideal code of that sampled input stayed at -21 (-23 with the detector removed)
+  in every run. The pixel's floating diffusion and the holds take their levels through the
+  step sequence (Floating diffusion and time steps), by up to 40 mV, while the transfer from the
+  sampled input to the code is resolved within one code.
 
 Fix
-  None yet. A code therefore carries an uncertainty of several codes from the simulation alone,
-  and a retry with a capped step can move it. The bench's figures come from one deterministic
-  step sequence for each deck (run I's 0 V deck at ss_cold, run again, gave its code of 479
-  again), but the residuals of runs I and J (0 to 1.04 LSB where met) are inside that uncertainty.
+  Every code is judged against the ideal code of the input that its own run sampled, and the
+  landing runs at the setting of its full run, so that the sampled input lies within 5 mV of the
+  nominal value at that setting. The spread between two settings is recorded on all five inputs
+  at every corner in Simulator setting of the column benches.
 
 Landing on mismatch seeds
 -------------------------
@@ -697,3 +703,29 @@ Fix
   sample time stays about 140 s of one core. Its trip points are good to about 1 mV until the
   strobes come after the stage has settled, which is the settled fall decision that the detector
   still needs (design review, finding E4).
+
+Conversion stops at chgtol 1e-13
+--------------------------------
+
+Symptom
+  With chgtol = 1e-13 in the conversion deck, the full runs took 265 to 424 s of CPU at tt
+  against 600 to 1100 s in earlier runs with ngspice's default of 1e-14, but two of five stopped
+  with a time step too small at tt and five runs of four inputs at ss_cold, two of them again
+  after a 9.7 ns cap, so the ss_cold conversion gave no figures. At tt the residuals of the
+  -0.27 V and +0.27 V inputs moved by 2 codes from run Q's. Every stop fell 3.5 to 15.5 ns after a
+  rising clock edge and ngspice recorded no node.
+
+Cause
+  Not found. Rerun alone on one stopped deck (0 V at ss_cold, its drains fixed, all nodes saved),
+  the deck stopped again at 5.864 us, 13.5 ns after the rising clock edge of cycle 38 of the row,
+  after the quantizer had decided and with every saved node settled, while the step had grown to
+  2.7 ns. With itl4 = 40 it stopped at the same instant. The step was cut to 1.25e-20 s without a
+  converged point, and ngspice names no node when the device models flag the non-convergence
+  themselves. No bridge output changes during the counted cycles, so the stop is not a bridge
+  edge. With chgtol = 3e-14 the same deck ran to its end and converted to 494, the code of
+  run Q at that input and corner.
+
+Fix
+  chgtol = 1e-13 is not used. chgtol = 3e-14 stopped at the same point of the cycle, mostly at
+  the falling edge of the quantizer strobe, ten times on 6 of 20 decks, so the column benches
+  keep ngspice's default (Simulator setting of the column benches).

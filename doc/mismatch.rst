@@ -1,5 +1,5 @@
 Conversion over mismatch seeds
-=============================
+==============================
 
 `make mismatch` converts the five bench inputs at tt on the nominal models and then on the kit's
 mismatch models with seeds 1 to 5, each input as the first row after power-down release, through

@@ -36,54 +36,54 @@ its reason. Blank cells are corners at which the row does not apply.
 | wake | max 1000 ns | 900.3 ns | 901.4 ns | 899.7 ns | int1 extracted | O, Q | met |
 | active_current | max 600 uA | 203.7 uA | | | int1 extracted | O, Q | met |
 | model_match | max 2 LSB | not run | not run | not run | | | open: the real-number model is not built yet |
-| settle | max 45 ns | 14.4 ns | 19.6 ns | 14.6 ns | int1 extracted, first floorplan | F | met |
-| bias_start | min 1 uA | 10.1 uA | 6.0 uA | 16.5 uA | schematic | A | met |
+| settle | max 45 ns | 12.0 ns | 18.6 ns | 11.3 ns | int1 extracted | S | met |
+| bias_start | min 1 uA | 10.06 uA | 6.04 uA | 16.50 uA | schematic | S | met |
 | trip_rise | 14 to 26 mV | 13.2 to 25.2 mV | 15.5 to 22.8 mV | 9.0 to 27.3 mV (28 samples) | schematic | D | open: the spread needs offset storage or a preamplifier (Trip spread attempts) |
 | trip_fall | 14 to 26 mV | 11.4 to 26.0 mV | 9.9 to 28.0 mV | 11.0 to 29.0 mV (28 samples) | schematic | D | open: as trip_rise |
-| detector_charge | max 2 pC | 1.14 pC | 0.82 pC | 1.87 pC | schematic | D | met |
-| powerdown | max 200 nA | 6.63 nA | | | int1 extracted | O | met |
-| powerdown_hot | reported | 147 nA at 105 C | | | schematic | E | stretch |
-| int1_pm | min 60 deg | 66.0 deg | 67.6 deg | 63.4 deg | int1 extracted, first floorplan | F | met |
-| int1_cm_pm | min 45 deg | 96.2 deg | 95.2 deg | 99.2 deg | int1 extracted, first floorplan | F | met |
-| int2_pm | min 60 deg | 74.0 deg | 78.8 deg | 72.5 deg | schematic | D | met |
-| int2_cm_pm | min 45 deg | 109.9 deg | 109.7 deg | 111.2 deg | schematic | D | met |
-| detector_pm | min 60 deg | 87.8 deg | 89.5 deg | 89.3 deg | schematic | D | met |
+| detector_charge | max 2 pC | 1.14 pC | 0.82 pC | 1.87 pC | schematic | S | met |
+| powerdown | max 200 nA | 6.63 nA | | | int1 extracted | S | met |
+| powerdown_hot | reported | 147.4 nA at 105 C | | | int1 extracted | S | stretch |
+| int1_pm | min 60 deg | 66.1 deg | 68.6 deg | 63.5 deg | int1 extracted | S | met |
+| int1_cm_pm | min 45 deg | 96.7 deg | 95.7 deg | 99.6 deg | int1 extracted | S | met |
+| int2_pm | min 60 deg | 74.0 deg | 78.8 deg | 72.5 deg | schematic | S | met |
+| int2_cm_pm | min 45 deg | 109.9 deg | 109.7 deg | 111.2 deg | schematic | S | met |
+| detector_pm | min 60 deg | 87.8 deg | 89.5 deg | 89.3 deg | schematic | S | met |
 | logic_bench | max 0 | not run | | | | | open: the sequencer's self-checking bench is not built yet |
 | logic_reset | max 0 | not run | | | | | open: the sequencer's reset test is not built yet |
 | flow_violations | max 0 | not run | | | | | open: the sequencer's flow is not built yet |
 | flow_setup | min 0 ns | not run | | | | | open: the sequencer's flow is not built yet |
 | flow_hold | min 0 ns | not run | | | | | open: the sequencer's flow is not built yet |
 | resolution | min 10 bits | not run | not run | not run | | | stretch, open: needs the model |
-| noise | max 250 uV | 230.8 uV | 189.2 uV | 267.3 uV | schematic, int1 extracted at ff_hot | D, O at ff_hot | stretch, open at ff_hot: the estimate is over 250 uV |
-| int1_gain | min 60 dB | 62.1 dB | 64.7 dB | 56.4 dB | int1 extracted, first floorplan | F | open at ff_hot: the bias gives 1.7 times the current there and squeezes the cascode headroom |
-| int1_gbw_typ | min 100 MHz | 151.6 MHz | | | int1 extracted, first floorplan | F | met |
-| int1_gbw | min 80 MHz | 151.6 MHz | 111.9 MHz | 195.2 MHz | int1 extracted, first floorplan | F | met |
-| int1_supply_guard | 30 to 300 uA | not recorded | not recorded | not recorded | int1 extracted | O, Q | met |
-| int1_cm_guard | 0.45 to 0.65 V | not recorded | not recorded | not recorded | int1 extracted | O, Q | met |
-| int2_gain | min 40 dB | 57.8 dB | 60.5 dB | 52.2 dB | schematic | A | met |
-| int2_gbw | min 50 MHz | 108 MHz | 79 MHz | 140 MHz | schematic | A | met |
-| int2_tail_guard | 3 to 50 uA | not recorded | not recorded | not recorded | int1 extracted | O, Q | met |
-| int2_cm_guard | 0.45 to 0.65 V | not recorded | not recorded | not recorded | int1 extracted | O, Q | met |
-| settle_ff_cold | max 45 ns | | | 6.59 ns at -40 C | schematic | crossings | met |
-| int1_step_size | 0.19 to 0.23 V | 0.208 V | 0.208 V | 0.208 V | int1 extracted, first floorplan | F | met |
-| int1_current | max 180 uA | 104.3 uA | | | int1 extracted, first floorplan | F | met |
+| noise | max 250 uV | 232.1 uV | 193.7 uV | 267.3 uV | int1 extracted | S | stretch, open at ff_hot: the estimate is over 250 uV |
+| int1_gain | min 60 dB | 62.1 dB | 64.7 dB | 56.4 dB | int1 extracted | S | open at ff_hot: the bias gives 1.7 times the current there and squeezes the cascode headroom |
+| int1_gbw_typ | min 100 MHz | 151.6 MHz | | | int1 extracted | S | met |
+| int1_gbw | min 80 MHz | 151.6 MHz | 111.9 MHz | 195.1 MHz | int1 extracted | S | met |
+| int1_supply_guard | 30 to 300 uA | 109.2 uA | 62.0 uA | 184.7 uA | int1 extracted | S | met |
+| int1_cm_guard | 0.45 to 0.65 V | 0.559 V | 0.555 V | 0.534 V | int1 extracted | S | met |
+| int2_gain | min 40 dB | 57.8 dB | 60.5 dB | 52.2 dB | schematic | S | met |
+| int2_gbw | min 50 MHz | 108.5 MHz | 79.4 MHz | 139.8 MHz | schematic | S | met |
+| int2_tail_guard | 3 to 50 uA | 10.9 uA | 6.0 uA | 18.5 uA | schematic | S | met |
+| int2_cm_guard | 0.45 to 0.65 V | 0.551 V | 0.544 V | 0.528 V | schematic | S | met |
+| settle_ff_cold | max 45 ns | | | 7.35 ns at -40 C | int1 extracted | S | met |
+| int1_step_size | 0.19 to 0.23 V | 0.205 V | 0.206 V | 0.205 V | int1 extracted | S | met |
+| int1_current | max 180 uA | 115.2 uA | | | int1 extracted | S | met |
 | conversion_flags | min 5 | 5 | 5 | 5 | int1 extracted | O, Q | met |
 | conversion_gain | 0.95 to 1.05 | 1.002 | 1.008 | 0.996 | int1 extracted | O, Q | met |
 | row_spread | max 1 code | 1 code | | | int1 extracted | O, Q | met |
 | dark_shift | -2 to 2 codes | 1 code | | | int1 extracted | O, Q | met |
-| hold_settle | max 0.12 mV | 0.0002 mV | 0.0001 mV | 0.010 mV | schematic | D | met |
-| hold_leak | max 2 mV | 0.016 mV | 0.001 mV | 0.25 mV | schematic | D | met |
+| hold_settle | max 0.12 mV | 0.0049 mV | 1.37 mV | 0.011 mV | schematic | S | open at ss_cold: the detector's copy of hr still draws on the hold when its window closes (Design failures, Reset hold short after the detector copy) |
+| hold_leak | max 2 mV | 0.018 mV | 0.0013 mV | 0.43 mV | schematic | S | met |
 | hold_droop_cm | max 10 mV | 0.59 mV | 0.64 mV | 0.98 mV | int1 extracted | O, Q | met |
 | hold_droop_gain | 0.97 to 1.03 | 0.975 | 0.955 | 1.027 | int1 extracted | O, Q | open at ss_cold: the decay follows the input and the capacitor corner by about 3 %, so no one figure of sharing fits them all (Design failures, Extracted bottom plates share with the holds) |
-| bias_wake | max 700 ns | 185 ns | 151 ns | 165 ns | schematic | A | met |
-| quantizer_decision | min 1 | 1 | 1 | 1 | schematic | O, Q | met |
-| phases_nonoverlap | 1 to 2 ns | 1.36 ns | 1.94 ns | 1.07 ns | schematic | D | met |
-| phases_early | 1 to 2 ns | 1.31 ns | 1.84 ns | 1.09 ns | schematic | D | met |
-| phases_strobe_lag | min 0.5 ns | 1.15 ns | 1.61 ns | 0.91 ns | schematic | J, O at ff_hot | met |
-| phases_idle | min 1 | 1 | 1 | 1 | schematic | O, Q | met |
-| detector_event | min 1 | 1 | 1 | 1 | schematic | O, Q | met |
-| detector_repeat | min 1 | 1 | 1 | 1 | schematic | O, Q | met |
-| detector_kick | max 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | schematic | D | met |
+| bias_wake | max 700 ns | 185.3 ns | 151.0 ns | 165.3 ns | schematic | S | met |
+| quantizer_decision | min 1 | 1 | 1 | 1 | schematic | S | met |
+| phases_nonoverlap | 1 to 2 ns | 1.15 ns | 1.63 ns | 0.92 ns | schematic | S | open at ff_hot: with the real gate loads the delay is short (Design failures, Phase timing with the real gate loads) |
+| phases_early | 1 to 2 ns | 1.12 ns | 1.54 ns | 0.93 ns | schematic | S | open at ff_hot: as phases_nonoverlap |
+| phases_strobe_lag | min 0.5 ns | 1.08 ns | 1.51 ns | 0.85 ns | schematic | S | met |
+| phases_idle | min 1 | 1 | 1 | 1 | schematic | S | met |
+| detector_event | min 1 | 1 | 1 | 1 | schematic | S | met |
+| detector_repeat | min 1 | 1 | 1 | 1 | schematic | S | met |
+| detector_kick | max 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | schematic | S | met |
 | trip_rise_hr | 14 to 26 mV | 13.6 to 24.9 mV | 15.6 to 31.7 mV | 9.6 to 26.9 mV | schematic | D | open: as trip_rise, and at ss_cold the reset-hold trials read about 4 mV high |
 | trip_fall_hr | 14 to 26 mV | 11.3 to 27.3 mV | 12.4 to 33.6 mV | 10.3 to 30.0 mV | schematic | D | open: as trip_rise_hr |
 | trip_search | min 1, 30 samples | 29 of 30 | 30 of 30 | 28 of 30 | schematic | O | open: sample 12 at tt and samples 8 and 21 at ff_hot stop on a time step at node vcm |
@@ -130,7 +130,7 @@ sequence).
 | O | the whole `.ci/run` on a clean clone with an empty HOME | 52b6a76 | 2026-12-23 | 5031 s on 8 cores |
 | Q | the whole `.ci/run` on a clean clone with an empty HOME, with `make mismatch` beside it at the lowest priority | ec22c3b | 2026-12-23 | 6342 s on 8 cores |
 | int1 alone | `signoff sim signoff/int1.toml int1_alone --corner C` | a9850d6 | 2026-12-23 | not recorded |
-| crossings | `make crossings` (Crossings of the ranges) | a9a685c | 2026-12-22 | 24 minutes of one core |
+| S | `signoff sim signoff/helder.toml int1_step int1_loop int2_loop det_amp det_charge bias_start bias_wake hold_settle quantizer_check phases_check powerdown noise --corner tt,ss_cold,ff_hot -j 2`, with phases_check and hold_settle loading their blocks with the switches they drive | 4205176 | 2026-12-24 | 13 minutes, 1271 s of CPU |
 
 ## Use
 
@@ -171,15 +171,19 @@ or 10 TOhm to ground on every node, which leaks about 1 pA a node or less.
 The conversion bench starts from a discharged circuit on a 1 us supply ramp (`uic`), with the
 clock starting once the supply has settled, and each input is the first row after power-down
 release. It sets xtrtol = 7, since ngspice otherwise cuts the truncation tolerance to 1 for any
-XSPICE device, and solves with KLU, which went through time steps at which Sparse stopped. A deck
+XSPICE device, and solves with KLU, which went through time steps at which Sparse stopped. The
+landing runs at the setting of its full run. A deck
 that still stops with a time step too small runs again with its step capped at 9.7 ns and then
 at 8.3 ns, and the bench notes each retry on its error output. The bench pixel's reset, preset
 and transfer gates swing to 0.8 V above vpix, as from a boosted row driver, since at ss_cold
 gates at vpix leave the column short of the 0.82 V that the end inputs need. Each input is set
 in the row's own timing, first on pixels driving their holds, then by the column's own first
 cycles up to the signal sample, and the full run fails unless the input it samples lies within
-5 mV of the nominal value. Looser tolerances moved the sampled input and stopped on time steps,
-so they are not used (Design failures).
+5 mV of the nominal value. The sampled input moves with the step sequence by up to 40 mV, so each
+code is judged against the ideal code of the input that its own run sampled. chgtol = 3e-14
+kept every residual within one code but stopped on more time steps, and chgtol = 1e-13 and looser
+reltol settings stopped more often still, so none of them is used (Simulator setting of the column
+benches, and Design failures).
 
 ## Budgets
 
