@@ -35,6 +35,7 @@ FIRST_COUNTED = 21
 LAST_COUNTED = 116
 CYCLES = LAST_COUNTED - FIRST_COUNTED + 1
 SETTLED = 0.01
+TYPICAL = "tt"
 
 
 @functools.cache
@@ -458,6 +459,20 @@ def chosen_inputs():
     return [float(word) for word in text.split()] if text else INPUTS
 
 
+def typical_rows(point):
+    """The row history and the dark pixel, judged at the typical corner on the five bench inputs.
+
+    Their decks run beside the conversions, since as benches of their own they would start only
+    once every det_trip sample had, and end the whole run.
+    """
+    mismatch = "_mismatch" in point["header"].read_text()
+    if point["name"] != TYPICAL or "CONVERSION_INPUTS" in os.environ or mismatch:
+        return []
+    import dark_pixel
+    import row_history
+    return [row_history, dark_pixel]
+
+
 def main():
     point = spice.point("conversion", ("vdd", "vpix"))
     inputs = chosen_inputs()
@@ -469,7 +484,14 @@ def main():
         pair = corrected(point, folder, u, *first[k], cap=cap)
         return convert(point, folder, u, [(pair, False)], cap=cap)
 
-    results = run_all([(stepped, lambda cap, k=k, u=u: landed(k, u, cap)) for k, u in enumerate(inputs)])
+    jobs = [(stepped, lambda cap, k=k, u=u: landed(k, u, cap)) for k, u in enumerate(inputs)]
+    extras = [(bench, bench.jobs(point)) for bench in typical_rows(point)]
+    done = run_all(jobs + [job for _, each in extras for job in each])
+    results = done[:len(jobs)]
+    start = len(jobs)
+    for bench, each in extras:
+        bench.report(done[start:start + len(each)])
+        start += len(each)
     for k, result in enumerate(results):
         print(f"input{k}_v = {result['u']:.6f}")
         print(f"code{k} = {result['code']}")
@@ -494,4 +516,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # the row history and dark pixel modules import this one by name
+    sys.modules["conversion"] = sys.modules["__main__"]
     main()

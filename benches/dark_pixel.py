@@ -2,33 +2,29 @@
 
 int1 joins its two sampling capacitors' bottom plates in phi2, so a common-mode input injects no
 charge, and the two codes must agree. Each is the first row after power-down release, and each is
-compared with the ideal code of the input that its own row sampled.
+compared with the ideal code of the input that its own row sampled. The conversion bench runs
+these decks beside its own at the typical corner.
 """
 
-import pathlib
-import sys
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT))
-
-import conversion  # noqa: E402
-from measure import loop, spice  # noqa: E402
+import conversion
+from measure import loop
 
 DARK = 0.85
+LEVELS = {"zero": conversion.VCM, "dark": DARK}
 
 
-def main():
-    point = spice.point("dark_pixel", ("vdd", "vpix"))
-    conversion.write_column(point)
-    levels = {"zero": conversion.VCM, "dark": DARK}
-    first = conversion.drains_for(point, [0.0] * len(levels), cm=list(levels.values()))
+def row(point, name, pair, cap):
+    return conversion.convert(point, point["dir"] / name, 0.0, [(pair, False)], landing=None, cap=cap)
 
-    def row(name, pair, cap):
-        return conversion.convert(point, point["dir"] / name, 0.0, [(pair, False)], landing=None, cap=cap)
 
-    zero, dark = conversion.run_all([(conversion.stepped, lambda cap, name=name, pair=pair: row(name, pair, cap))
-                                     for name, (pair, _) in zip(levels, first)])
+def jobs(point):
+    first = conversion.drains_for(point, [0.0] * len(LEVELS), cm=list(LEVELS.values()))
+    return [(conversion.stepped, lambda cap, name=name, pair=pair: row(point, name, pair, cap))
+            for name, (pair, _) in zip(LEVELS, first)]
+
+
+def report(results):
+    zero, dark = results
     if not (zero["converted"] and dark["converted"]):
         raise SystemExit("dark_pixel: a first row was not converted, so its code is stale")
 
@@ -41,7 +37,3 @@ def main():
         print(f"code_{name} = {result['code']}")
         print(f"ideal_{name} = {ideal}")
     print(f"shift_codes = {errors['dark'] - errors['zero']}")
-
-
-if __name__ == "__main__":
-    main()
