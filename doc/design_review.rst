@@ -277,7 +277,9 @@ simulator settings, which gave the cases E1 to E9.
        benches keep the present setting (Simulator setting of the column benches). det_trip's
        trip points move by up to 1 mV with the truncation setting, because its strobes sample
        a stage still settling, so it keeps its setting and about 140 s a sample (Design
-       failures, Trip points follow the truncation setting).
+       failures, Trip points follow the truncation setting). The whole CI run took 7202 s
+       and 806 minutes of CPU in run W, whose last 35 minutes were the row history and the
+       dark pixel alone; their decks now run inside the conversion bench.
      - the CI wall and CPU time under Budgets in the helder-column overview, and cpu-budget on
        signoff/pending until the whole run meets the plan's 40 minutes on 8 cores and 200
        minutes of CPU

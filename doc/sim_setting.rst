@@ -29,6 +29,9 @@ Runs
    * - Q
      - The whole `.ci/run` on a clean clone of commit ec22c3b on 2026-12-23, at the present
        setting (Results, in the helder-column overview).
+   * - W
+     - The whole `.ci/run` on a clean clone of commit 97f8d8b on 2026-12-24, at the present
+       setting (Results, in the helder-column overview).
    * - U
      - `signoff sim signoff/helder.toml conversion --corner tt,ss_cold,ff_hot -j 1` on commit
        1b68700 with `.option chgtol=1e-13` added to the column deck, on 2026-12-24. It stopped
@@ -46,87 +49,100 @@ Runs
 Residuals
 ---------
 
-Run T against run Q. Each residual is in codes, against the ideal code of the input that the
-run sampled. Run Q printed its codes and ideal codes, not its sampled inputs, which lay within
-4.5 mV of the nominal values.
+Run T against runs Q and W, which ran the same decks at the present setting and gave the same
+codes. Each residual is in codes, against the ideal code of the input that the run sampled. Run
+Q printed its codes and ideal codes but not its sampled inputs, so those are run W's.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Input
-     - Q code, ideal, residual
+     - W sampled input
+     - Q and W code, ideal, residual
      - T sampled input
      - T code, ideal, residual
      - Difference
    * - tt
      - -0.54 V
+     - -0.53978 V
      - 29, 52, -23
      - -0.53995 V
      - 29, 52, -23
      - 0
    * - tt
      - -0.27 V
+     - -0.27001 V
      - 261, 282, -21
      - -0.27010 V
      - 261, 282, -21
      - 0
    * - tt
      - 0 V
+     - -0.00017 V
      - 491, 512, -21
      - -0.00001 V
      - 491, 512, -21
      - 0
    * - tt
      - +0.27 V
+     - +0.27003 V
      - 721, 743, -22
      - +0.26995 V
      - 721, 742, -21
      - +1
    * - tt
      - +0.54 V
+     - +0.53961 V
      - 954, 972, -18
      - +0.53968 V
      - 954, 972, -18
      - 0
    * - ss_cold
      - -0.54 V
+     - -0.53998 V
      - 30, 52, -22
      - -0.53990 V
      - 30, 52, -22
      - 0
    * - ss_cold
      - -0.27 V
+     - -0.27002 V
      - 263, 282, -19
      - -0.27029 V
      - 263, 282, -19
      - 0
    * - ss_cold
      - 0 V
+     - +0.00008 V
      - 494, 512, -18
      - -0.00022 V
      - 494, 512, -18
      - 0
    * - ss_cold
      - +0.27 V
+     - +0.26980 V
      - 726, 742, -16
      - +0.26992 V
      - 726, 742, -16
      - 0
    * - ss_cold
      - +0.54 V
+     - +0.53994 V
      - 959, 973, -14
      - +0.53969 V
      - 959, 972, -13
      - +1
    * - ff_hot
      - -0.54 V
+     - -0.54005 V
      - 28, 52, -24
      - -0.53999 V
      - 28, 52, -24
      - 0
    * - ff_hot
      - -0.27 V
+     - -0.26989 V
      - 257, 283, -26
      - none
      - stopped at all three attempts (8.859 us uncapped, 4.559 us at 9.7 ns, 8.660 us at
@@ -134,18 +150,21 @@ run sampled. Run Q printed its codes and ideal codes, not its sampled inputs, wh
      -
    * - ff_hot
      - 0 V
+     - +0.00081 V
      - 487, 513, -26
      - none
      - ended with the bench after the -0.27 V input failed
      -
    * - ff_hot
      - +0.27 V
+     - +0.27443 V
      - 719, 746, -27
      - +0.26991 V
      - 715, 742, -27
      - 0
    * - ff_hot
      - +0.54 V
+     - +0.54000 V
      - 946, 973, -27
      - none
      - ended with the bench after the -0.27 V input failed
@@ -167,12 +186,16 @@ Cost and stops
 In run V the 0 V deck at ss_cold took 916 s of CPU at the present setting and 626 s at
 chgtol = 3e-14, with the same code, 494, and it stopped at 5.864 us after 128 s at
 chgtol = 1e-13. Within run T, on a machine loaded to 21 runs, the conversions took 13922 s of CPU
-with their landings and retries, the row history 3930 s and the dark pixel 2021 s, against
-15800, 4224 and 1412 s in run O on the present setting.
+with their landings and retries, the row history 3930 s and the dark pixel 2021 s. At the present
+setting the conversions took 15800 s in run O and 21660 s in run W, on the same decks with the
+same stops, so CPU times from loaded runs compare only within one run.
 
 The looser setting stops more often. Run T stopped ten times on 6 of its 20 decks (the -0.27 V
-input at ff_hot three times, the +0.54 V input at ff_hot and the -0.27 V input at tt twice),
-where run O stopped seven times on 5 of its 15 conversion decks. Most stops of runs T and U fall
+input at ff_hot three times, the +0.54 V input at ff_hot and the -0.27 V input at tt twice).
+Run W, the whole CI run at the present setting (Results, in the helder-column overview),
+stopped seven times on 5 of its 15 conversion decks and never on the row history or the dark
+pixel: at the start of a rising clock edge (3.750, 5.650 and 7.150 us) and at the falling edge
+of the strobe (13.362 us at tt, 11.365 us at ss_cold, 6.460 and 11.460 us at ff_hot). Most stops of runs T and U fall
 3.5 to 15.5 ns after a rising clock edge, and those from 8.5 ns on match the falling edge of
 the quantizer strobe at each corner (about 9 ns after the edge at ff_hot, 11 ns at tt and 14 ns
 at ss_cold), when the latch is reset while the decided state stays in its SR latch. No bridge

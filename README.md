@@ -31,77 +31,74 @@ its reason. Blank cells are corners at which the row does not apply.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run | State |
 |---|---|---|---|---|---|---|---|
-| conversion_typ | max 2 LSB | 0.998 LSB | | | int1 extracted | O, Q | met |
-| conversion_corners | max 4 LSB | 0.998 LSB | 0.992 LSB | 1.004 LSB | int1 extracted | O, Q | met |
-| wake | max 1000 ns | 900.3 ns | 901.4 ns | 899.7 ns | int1 extracted | O, Q | met |
-| active_current | max 600 uA | 203.7 uA | | | int1 extracted | O, Q | met |
+| conversion_typ | max 2 LSB | 0.998 LSB | | | int1 extracted | W | met |
+| conversion_corners | max 4 LSB | 0.998 LSB | 0.992 LSB | 1.004 LSB | int1 extracted | W | met |
+| wake | max 1000 ns | 900.3 ns | 901.4 ns | 899.7 ns | int1 extracted | W | met |
+| active_current | max 600 uA | 203.7 uA | | | int1 extracted | W | met |
 | model_match | max 2 LSB | not run | not run | not run | | | open: the real-number model is not built yet |
-| settle | max 45 ns | 12.0 ns | 18.6 ns | 11.3 ns | int1 extracted | S | met |
-| bias_start | min 1 uA | 10.06 uA | 6.04 uA | 16.50 uA | schematic | S | met |
+| settle | max 45 ns | 12.0 ns | 18.6 ns | 11.3 ns | int1 extracted | W | met |
+| bias_start | min 1 uA | 10.06 uA | 6.04 uA | 16.50 uA | schematic | W | met |
 | trip_rise | 14 to 26 mV | 13.2 to 25.2 mV | 15.5 to 22.8 mV | 9.0 to 27.3 mV (28 samples) | schematic | D | open: the spread needs offset storage or a preamplifier (Trip spread attempts) |
 | trip_fall | 14 to 26 mV | 11.4 to 26.0 mV | 9.9 to 28.0 mV | 11.0 to 29.0 mV (28 samples) | schematic | D | open: as trip_rise |
-| detector_charge | max 2 pC | 1.14 pC | 0.82 pC | 1.87 pC | schematic | S | met |
-| powerdown | max 200 nA | 6.63 nA | | | int1 extracted | S | met |
-| powerdown_hot | reported | 147.4 nA at 105 C | | | int1 extracted | S | stretch |
-| int1_pm | min 60 deg | 66.1 deg | 68.6 deg | 63.5 deg | int1 extracted | S | met |
-| int1_cm_pm | min 45 deg | 96.7 deg | 95.7 deg | 99.6 deg | int1 extracted | S | met |
-| int2_pm | min 60 deg | 74.0 deg | 78.8 deg | 72.5 deg | schematic | S | met |
-| int2_cm_pm | min 45 deg | 109.9 deg | 109.7 deg | 111.2 deg | schematic | S | met |
-| detector_pm | min 60 deg | 87.8 deg | 89.5 deg | 89.3 deg | schematic | S | met |
+| detector_charge | max 2 pC | 1.14 pC | 0.82 pC | 1.87 pC | schematic | W | met |
+| powerdown | max 200 nA | 6.63 nA | | | int1 extracted | W | met |
+| powerdown_hot | reported | 147.4 nA at 105 C | | | int1 extracted | W | stretch |
+| int1_pm | min 60 deg | 66.1 deg | 68.6 deg | 63.5 deg | int1 extracted | W | met |
+| int1_cm_pm | min 45 deg | 96.7 deg | 95.7 deg | 99.6 deg | int1 extracted | W | met |
+| int2_pm | min 60 deg | 74.0 deg | 78.8 deg | 72.5 deg | schematic | W | met |
+| int2_cm_pm | min 45 deg | 109.9 deg | 109.7 deg | 111.2 deg | schematic | W | met |
+| detector_pm | min 60 deg | 87.8 deg | 89.5 deg | 89.3 deg | schematic | W | met |
 | logic_bench | max 0 | not run | | | | | open: the sequencer's self-checking bench is not built yet |
 | logic_reset | max 0 | not run | | | | | open: the sequencer's reset test is not built yet |
 | flow_violations | max 0 | not run | | | | | open: the sequencer's flow is not built yet |
 | flow_setup | min 0 ns | not run | | | | | open: the sequencer's flow is not built yet |
 | flow_hold | min 0 ns | not run | | | | | open: the sequencer's flow is not built yet |
 | resolution | min 10 bits | not run | not run | not run | | | stretch, open: needs the model |
-| noise | max 250 uV | 232.1 uV | 193.7 uV | 267.3 uV | int1 extracted | S | stretch, open at ff_hot: the estimate is over 250 uV |
-| int1_gain | min 60 dB | 62.1 dB | 64.7 dB | 56.4 dB | int1 extracted | S | open at ff_hot: the bias gives 1.7 times the current there and squeezes the cascode headroom |
-| int1_gbw_typ | min 100 MHz | 151.6 MHz | | | int1 extracted | S | met |
-| int1_gbw | min 80 MHz | 151.6 MHz | 111.9 MHz | 195.1 MHz | int1 extracted | S | met |
-| int1_supply_guard | 30 to 300 uA | 109.2 uA | 62.0 uA | 184.7 uA | int1 extracted | S | met |
-| int1_cm_guard | 0.45 to 0.65 V | 0.559 V | 0.555 V | 0.534 V | int1 extracted | S | met |
-| int2_gain | min 40 dB | 57.8 dB | 60.5 dB | 52.2 dB | schematic | S | met |
-| int2_gbw | min 50 MHz | 108.5 MHz | 79.4 MHz | 139.8 MHz | schematic | S | met |
-| int2_tail_guard | 3 to 50 uA | 10.9 uA | 6.0 uA | 18.5 uA | schematic | S | met |
-| int2_cm_guard | 0.45 to 0.65 V | 0.551 V | 0.544 V | 0.528 V | schematic | S | met |
-| settle_ff_cold | max 45 ns | | | 7.35 ns at -40 C | int1 extracted | S | met |
-| int1_step_size | 0.19 to 0.23 V | 0.205 V | 0.206 V | 0.205 V | int1 extracted | S | met |
-| int1_current | max 180 uA | 115.2 uA | | | int1 extracted | S | met |
-| conversion_flags | min 5 | 5 | 5 | 5 | int1 extracted | O, Q | met |
-| conversion_gain | 0.95 to 1.05 | 1.002 | 1.008 | 0.996 | int1 extracted | O, Q | met |
-| row_spread | max 1 code | 1 code | | | int1 extracted | O, Q | met |
-| dark_shift | -2 to 2 codes | 1 code | | | int1 extracted | O, Q | met |
-| hold_settle | max 0.12 mV | 0.0049 mV | 1.37 mV | 0.011 mV | schematic | S | open at ss_cold: the detector's copy of hr still draws on the hold when its window closes (Design failures, Reset hold short after the detector copy) |
-| hold_leak | max 2 mV | 0.018 mV | 0.0013 mV | 0.43 mV | schematic | S | met |
-| hold_droop_cm | max 10 mV | 0.59 mV | 0.64 mV | 0.98 mV | int1 extracted | O, Q | met |
-| hold_droop_gain | 0.97 to 1.03 | 0.975 | 0.955 | 1.027 | int1 extracted | O, Q | open at ss_cold: the decay follows the input and the capacitor corner by about 3 %, so no one figure of sharing fits them all (Design failures, Extracted bottom plates share with the holds) |
-| bias_wake | max 700 ns | 185.3 ns | 151.0 ns | 165.3 ns | schematic | S | met |
-| quantizer_decision | min 1 | 1 | 1 | 1 | schematic | S | met |
-| phases_nonoverlap | 1 to 2 ns | 1.15 ns | 1.63 ns | 0.92 ns | schematic | S | open at ff_hot: with the real gate loads the delay is short (Design failures, Phase timing with the real gate loads) |
-| phases_early | 1 to 2 ns | 1.12 ns | 1.54 ns | 0.93 ns | schematic | S | open at ff_hot: as phases_nonoverlap |
-| phases_strobe_lag | min 0.5 ns | 1.08 ns | 1.51 ns | 0.85 ns | schematic | S | met |
-| phases_idle | min 1 | 1 | 1 | 1 | schematic | S | met |
-| detector_event | min 1 | 1 | 1 | 1 | schematic | S | met |
-| detector_repeat | min 1 | 1 | 1 | 1 | schematic | S | met |
-| detector_kick | max 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | schematic | S | met |
+| noise | max 250 uV | 232.1 uV | 193.7 uV | 267.3 uV | int1 extracted | W | stretch, open at ff_hot: the estimate is over 250 uV |
+| int1_gain | min 60 dB | 62.1 dB | 64.7 dB | 56.4 dB | int1 extracted | W | open at ff_hot: the bias gives 1.7 times the current there and squeezes the cascode headroom |
+| int1_gbw_typ | min 100 MHz | 151.6 MHz | | | int1 extracted | W | met |
+| int1_gbw | min 80 MHz | 151.6 MHz | 111.9 MHz | 195.1 MHz | int1 extracted | W | met |
+| int1_supply_guard | 30 to 300 uA | 109.2 uA | 62.0 uA | 184.7 uA | int1 extracted | W | met |
+| int1_cm_guard | 0.45 to 0.65 V | 0.559 V | 0.555 V | 0.534 V | int1 extracted | W | met |
+| int2_gain | min 40 dB | 57.8 dB | 60.5 dB | 52.2 dB | schematic | W | met |
+| int2_gbw | min 50 MHz | 108.5 MHz | 79.4 MHz | 139.8 MHz | schematic | W | met |
+| int2_tail_guard | 3 to 50 uA | 10.9 uA | 6.0 uA | 18.5 uA | schematic | W | met |
+| int2_cm_guard | 0.45 to 0.65 V | 0.551 V | 0.544 V | 0.528 V | schematic | W | met |
+| settle_ff_cold | max 45 ns | | | 7.35 ns at -40 C | int1 extracted | W | met |
+| int1_step_size | 0.19 to 0.23 V | 0.205 V | 0.206 V | 0.205 V | int1 extracted | W | met |
+| int1_current | max 180 uA | 115.2 uA | | | int1 extracted | W | met |
+| conversion_flags | min 5 | 5 | 5 | 5 | int1 extracted | W | met |
+| conversion_gain | 0.95 to 1.05 | 1.002 | 1.008 | 0.996 | int1 extracted | W | met |
+| row_spread | max 1 code | 1 code | | | int1 extracted | W | met |
+| dark_shift | -2 to 2 codes | 1 code | | | int1 extracted | W | met |
+| hold_settle | max 0.12 mV | 0.0049 mV | 1.37 mV | 0.011 mV | schematic | W | open at ss_cold: the detector's copy of hr still draws on the hold when its window closes (Design failures, Reset hold short after the detector copy) |
+| hold_leak | max 2 mV | 0.018 mV | 0.0013 mV | 0.43 mV | schematic | W | met |
+| hold_droop_cm | max 10 mV | 0.59 mV | 0.64 mV | 0.98 mV | int1 extracted | W | met |
+| hold_droop_gain | 0.97 to 1.03 | 0.975 | 0.955 | 1.027 | int1 extracted | W | open at ss_cold: the decay follows the input and the capacitor corner by about 3 %, so no one figure of sharing fits them all (Design failures, Extracted bottom plates share with the holds) |
+| bias_wake | max 700 ns | 185.3 ns | 151.0 ns | 165.3 ns | schematic | W | met |
+| quantizer_decision | min 1 | 1 | 1 | 1 | schematic | W | met |
+| phases_nonoverlap | 1 to 2 ns | 1.15 ns | 1.63 ns | 0.92 ns | schematic | W | open at ff_hot: with the real gate loads the delay is short (Design failures, Phase timing with the real gate loads) |
+| phases_early | 1 to 2 ns | 1.12 ns | 1.54 ns | 0.93 ns | schematic | W | open at ff_hot: as phases_nonoverlap |
+| phases_strobe_lag | min 0.5 ns | 1.08 ns | 1.51 ns | 0.85 ns | schematic | W | met |
+| phases_idle | min 1 | 1 | 1 | 1 | schematic | W | met |
+| detector_event | min 1 | 1 | 1 | 1 | schematic | W | met |
+| detector_repeat | min 1 | 1 | 1 | 1 | schematic | W | met |
+| detector_kick | max 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | schematic | W | met |
 | trip_rise_hr | 14 to 26 mV | 13.6 to 24.9 mV | 15.6 to 31.7 mV | 9.6 to 26.9 mV | schematic | D | open: as trip_rise, and at ss_cold the reset-hold trials read about 4 mV high |
 | trip_fall_hr | 14 to 26 mV | 11.3 to 27.3 mV | 12.4 to 33.6 mV | 10.3 to 30.0 mV | schematic | D | open: as trip_rise_hr |
-| trip_search | min 1, 30 samples | 29 of 30 | 30 of 30 | 28 of 30 | schematic | O | open: sample 12 at tt and samples 8 and 21 at ff_hot stop on a time step at node vcm |
-| settle (signoff/int1.toml) | max 45 ns | 12.1 ns | 18.6 ns | 11.2 ns | int1 extracted alone | int1 alone | met |
+| trip_search | min 1, 30 samples | 29 of 30 | 30 of 30 | 28 of 30 | schematic | W | open: sample 12 at tt and samples 8 and 21 at ff_hot stop on a time step at node vcm |
+| settle (signoff/int1.toml) | max 45 ns | 12.1 ns | 18.6 ns | 11.2 ns | int1 extracted alone | W | met |
 
-Runs O and Q ran every row and met each one that is not marked open, but their figures were
-recorded only for the rows that name them. The other rows give the figures of the latest run that
-recorded them, on the netlist named, and say not recorded where no run did. phases_nonoverlap and
-phases_early are run D's, on the phase generator from before the quantizer strobe moved after
-phi2. The rows quantizer_decision, phases_idle, detector_event, detector_repeat and
-conversion_flags count passes, so a met row prints the figure given. Both runs ended in SIGNOFF
-OPEN for signoff/helder.toml and in SIGNOFF PASS for signoff/int1.toml, which also runs DRC, LVS
-and extraction of the drawn int1 and its planted contact fault. Earlier runs and their figures
-are in Run history, in doc/.
+Run W ran every row. Its report gives no statistic for a trip row while a sample stops short, so
+the trip rows keep run D's figures, where every sample of 30 ran on the schematic. The rows
+quantizer_decision, phases_idle, detector_event, detector_repeat and conversion_flags count passes.
+Run W ended in SIGNOFF OPEN for signoff/helder.toml and in SIGNOFF PASS for signoff/int1.toml,
+which also runs DRC, LVS and extraction of the drawn int1 and its planted contact fault. Earlier
+runs and their figures are in Run history, in doc/.
 
-The five inputs in run Q, which gave the codes of run O, each converted as the first row after
-power-down release and sampled within 4.5 mV of its nominal value. Each code is given against the
-ideal code of the input that its own run sampled.
+The five inputs in run W, which gave the codes of runs O and Q, each converted as the first row
+after power-down release and sampled within 4.5 mV of its nominal value. Each code is given against
+the ideal code of the input that its own run sampled.
 
 | Nominal input | Code, tt | Ideal, tt | Code, ss_cold | Ideal, ss_cold | Code, ff_hot | Ideal, ff_hot |
 |---|---|---|---|---|---|---|
@@ -113,24 +110,18 @@ ideal code of the input that its own run sampled.
 
 The open list also holds items that are not rows: the real-number model and its sweep, the
 sequencer's bench, reset test and flow, two planted faults still to be built, the phase
-generator at two crossings of the ranges (Crossings of the ranges), the det_trip sample time and
-the CPU budget (Budgets, below), the conversion over mismatch seeds (Conversion over mismatch
-seeds) and the codes' dependence on the step sequence (Design failures, Code moved by the step
-sequence).
+generator and the holds at crossings of the ranges (Crossings of the ranges), the det_trip
+sample time and the CPU budget (Budgets, below), and the conversion over mismatch seeds
+(Conversion over mismatch seeds).
 
 ### Runs
 
 | Run | Command | Commit | Date | Wall time |
 |---|---|---|---|---|
-| A | `signoff run signoff/helder.toml` in a clean clone | 403e540 | 2026-12-22 | 60 minutes, where signoff stopped the ss_cold and ff_hot conversions at the hour |
 | D | `signoff run signoff/helder.toml` in a clean clone, the rehearsal of CI | ed55554 | 2026-12-22 | 4615 s on 8 cores |
-| E | `signoff sim signoff/helder.toml BENCH --corner C` on the commit that landed the block | 8dc5ce4 (det_charge, det_amp), 4898ce0 (int1_step, int1_loop), f8377ba (noise, powerdown, int1_step at tt), 5b12a57 (phases_check) | 2026-12-22 | not recorded |
-| F | `signoff run signoff/int1.toml -j 2` for settle, when that configuration still held bias, int2 and the drivers, and `signoff sim signoff/helder.toml int1_loop --corner C` | the commit that drew int1 | 2026-12-22 | not recorded |
-| J | `signoff sim signoff/helder.toml conversion --corner C` at the three corners started together on 8 cores, and phases_check at the same corners | a172999 | 2026-12-23 | 46 minutes for the conversions |
 | O | the whole `.ci/run` on a clean clone with an empty HOME | 52b6a76 | 2026-12-23 | 5031 s on 8 cores |
 | Q | the whole `.ci/run` on a clean clone with an empty HOME, with `make mismatch` beside it at the lowest priority | ec22c3b | 2026-12-23 | 6342 s on 8 cores |
-| int1 alone | `signoff sim signoff/int1.toml int1_alone --corner C` | a9850d6 | 2026-12-23 | not recorded |
-| S | `signoff sim signoff/helder.toml int1_step int1_loop int2_loop det_amp det_charge bias_start bias_wake hold_settle quantizer_check phases_check powerdown noise --corner tt,ss_cold,ff_hot -j 2`, with phases_check and hold_settle loading their blocks with the switches they drive | 4205176 | 2026-12-24 | 13 minutes, 1271 s of CPU |
+| W | the whole `.ci/run` on a clean clone with an empty HOME, the row history and dark pixel as benches of their own | 97f8d8b | 2026-12-24 | 7202 s on 8 cores, 806 minutes of CPU |
 
 ## Use
 
@@ -139,7 +130,7 @@ sequence).
 | `make convert INPUT=0.27` | builds the sequencer library and converts one input (V, default 0.27) as the first row after power-down release at the typical corner, printing the input it sampled, its code and the ideal code; about 12 minutes of one core |
 | `make layout` | draws int1 with Magic into build/layout/int1.gds, a few seconds |
 | `make test` | draws int1, runs the pytest tests, then `signoff run` on signoff/int1.toml and signoff/helder.toml whole |
-| `make crossings` | the shortest bench of each block at six crossings of the ranges, outside CI (Crossings of the ranges, in doc/); about 25 minutes of one core |
+| `make crossings` | the shortest bench of each block at six crossings of the ranges, outside CI (Crossings of the ranges, in doc/); about 11 minutes with JOBS=2, 29 minutes of CPU |
 | `make mismatch` | the five inputs at tt on the nominal models and on mismatch seeds 1 to 5, outside CI (Conversion over mismatch seeds, in doc/); about 30 conversions |
 
 The project needs the sign-off command `signoff`, installed on the build machine, together with
@@ -189,12 +180,16 @@ benches, and Design failures).
 
 | Quantity | Plan | Measured |
 |---|---|---|
-| one conversion run (one row, one input) | 10 minutes of one core | run O: 15800 s of CPU for the conversions of the five inputs at three corners, with their landing runs and retries, as the bench prints it |
-| one det_trip sample | 60 s | 134 to 142 s of one core on the nominal sample at each corner (Trip spread attempts, Run time of the search) |
-| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run Q: 6342 s (106 minutes) on 8 cores, with `make mismatch` beside it at the lowest priority; run O: 5031 s (84 minutes) on 8 cores, with the conversions at 15800 s, the row history at 4224 s and the dark-pixel rows at 1412 s of CPU as the benches print them (357 minutes), and det_trip's 90 samples at about 140 s each (about 210 minutes), so over 560 minutes of CPU in all (the deck benches print no CPU time, so the total was not measured) |
+| one conversion run (one row, one input) | 10 minutes of one core | run W: 1013 to 1054 s of CPU for a full run that ran through, and 21660 s for the 15 conversions with their landing runs and seven retries, on a machine loaded to about 20 runs |
+| one det_trip sample | 60 s | 136 to 163 s of one core at tt (Design failures, Trip points follow the truncation setting) |
+| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run W: 7202 s (120 minutes) for the whole `.ci/run` on 8 cores, with 806 minutes of CPU (48262 s user and 114 s system, as the shell's `times` and `/usr/bin/time` gave them) |
 
-Both the conversion and the whole run are over the plan's budgets, and a machine with only two
-cores could not finish the run within CI's 120 minutes. The time goes into evaluating the
-transistors at about 500 accepted steps in each clocked cycle (the design review's measurement),
-and setting the input takes under a tenth of a conversion. Earlier runs' times are under Budgets
-in Run history. Both misses are on signoff/pending.
+Both the conversion and the whole run are over the plan's budgets, and far over what a machine
+with two cores could finish within CI's 120 minutes. In run W the conversions, det_trip's 90
+samples and the short benches kept the 8 cores busy for the first 80 minutes, and the row
+history and the dark pixel, as benches of their own, started only once the last det_trip sample
+had, so they ran alone for the last 35 minutes. Since commit fbcbcb1 the conversion bench runs
+their decks beside its own at tt. No looser truncation setting keeps every corner's conversion
+(Simulator setting of the column benches), and det_trip's strobes sample a stage that is still
+settling, so its setting stays too. Both misses are on signoff/pending. Earlier runs' times are
+under Budgets in Run history.
