@@ -189,7 +189,10 @@ with two cores could finish within CI's 120 minutes. In run W the conversions, d
 samples and the short benches kept the 8 cores busy for the first 80 minutes, and the row
 history and the dark pixel, as benches of their own, started only once the last det_trip sample
 had, so they ran alone for the last 35 minutes. Since commit fbcbcb1 the conversion bench runs
-their decks beside its own at tt. No looser truncation setting keeps every corner's conversion
+their decks beside its own at tt. Run on that commit alone at tt (`signoff sim
+signoff/helder.toml conversion --corner tt`, 2026-12-24), the bench took 43 minutes on 8 cores
+and 260 minutes of CPU, and gave run W's figures: 0.998 LSB, a row spread of 1 code and a dark
+shift of 1 code. A whole CI run on it has not been made yet. No looser truncation setting keeps every corner's conversion
 (Simulator setting of the column benches), and det_trip's strobes sample a stage that is still
 settling, so its setting stays too. Both misses are on signoff/pending. Earlier runs' times are
 under Budgets in Run history.
