@@ -12,6 +12,7 @@ from measure import loop
 
 INPUT = 0.27
 FULL_SCALE = 0.6
+CASES = ("equal", "after_rise", "after_fall")
 
 
 def history(point, name, rows):
@@ -23,22 +24,21 @@ def jobs(point):
     never got every deck through."""
     levels = (INPUT, FULL_SCALE, -FULL_SCALE)
     drains = {u: pair for u, (pair, _) in zip(levels, conversion.drains_for(point, levels))}
-    cases = {
+    rows = {
         "equal": [(drains[INPUT], False), (drains[INPUT], True)],
         "after_rise": [(drains[-FULL_SCALE], False), (drains[INPUT], False)],
         "after_fall": [(drains[FULL_SCALE], False), (drains[INPUT], False)],
     }
-    return [(history, point, name, rows) for name, rows in cases.items()]
+    return [(history, point, name, rows[name]) for name in CASES]
 
 
 def report(results):
-    names = ("equal", "after_rise", "after_fall")
     if not all(result["converted"] for result in results):
         raise SystemExit("row_history: a second row was not converted, so its code is the first row's")
 
     first = results[0]["inputs"][0]
     errors = {"first": results[0]["codes"][0] - loop.ideal_code(first)}
-    for name, result in zip(names, results):
+    for name, result in zip(CASES, results):
         errors[name] = result["code"] - loop.ideal_code(result["u"])
         print(f"input_{name}_v = {result['u']:.6f}")
         print(f"code_{name} = {result['code']}")
