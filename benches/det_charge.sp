@@ -54,16 +54,19 @@ vens3 ens_i ens_b pulse(0 {vdd} {t0+3*trow+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 vaz1 az_a 0 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 vaz2 az_i az_a pulse(0 {vdd} {t0+3*trow+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 
-* control drivers
+* hold drivers
 xd1 vdd 0 shr_i shr driver
 xd2 vdd 0 shs_i shs driver
-xd3 vdd 0 enr_i det_en_r driver
-xd4 vdd 0 ens_i det_en_s driver
-xd5 vdd 0 az_i az driver
-xd6 vdd 0 thp_i thp driver
-xd7 vdd 0 thn_i thn driver
-xd8 vdd 0 sr_i sr driver
-xd9 vdd 0 sf_i sf driver
+
+* detector drivers, on the detector's supply since they serve nothing else
+vsense vdet vdrv 0
+xd3 vdrv 0 enr_i det_en_r driver
+xd4 vdrv 0 ens_i det_en_s driver
+xd5 vdrv 0 az_i az driver
+xd6 vdrv 0 thp_i thp driver
+xd7 vdrv 0 thn_i thn driver
+xd8 vdrv 0 sr_i sr driver
+xd9 vdrv 0 sf_i sf driver
 
 xdut vdet 0 hr hs vcm vth det_en_r det_en_s az thp thn sr sf rise fall detector
 
@@ -80,13 +83,13 @@ cfall fall 0 5f
 
 .control
 set num_threads=1
-save i(vdet) i(vdd) v(hr) v(hs) v(rise) v(fall)
+save i(vdet) i(vsense) v(hr) v(hs) v(rise) v(fall)
 tran 200n 62u uic
 
-* charge of rows B and C
+* charge of rows B and C, detector and its drivers
 meas tran q_event integ i(vdet) from=14u to=26u
 meas tran q_repeat integ i(vdet) from=26u to=38u
-meas tran q_drivers integ i(vdd) from=14u to=26u
+meas tran q_drivers integ i(vsense) from=14u to=26u
 let qe = -q_event*1e12
 let qr = -q_repeat*1e12
 let q = qe
@@ -96,7 +99,7 @@ end
 echo "q_event_pc = $&qe"
 echo "q_repeat_pc = $&qr"
 echo "q_pc = $&q"
-let qd = -q_drivers*1e12
+let qd = q_drivers*1e12
 echo "q_drivers_pc = $&qd"
 
 * flags, sampled where the sequencer samples them; the full-scale rows must be flagged as well
