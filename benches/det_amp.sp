@@ -26,13 +26,13 @@ rdc3 hr_s xdut.hdr 1G
 * comparing state: both sides on, auto-zero open, steps and strobes low
 ven en_i 0 {vdd}
 voff off_i 0 0
-xd1 vdd 0 en_i det_en_r driver
-xd2 vdd 0 en_i det_en_s driver
-xd3 vdd 0 off_i az driver
-xd4 vdd 0 off_i thp driver
-xd5 vdd 0 off_i thn driver
-xd6 vdd 0 off_i sr driver
-xd7 vdd 0 off_i sf driver
+xd1 vdd 0 en_i det_en_r det_driver
+xd2 vdd 0 en_i det_en_s det_driver
+xd3 vdd 0 off_i az det_driver
+xd4 vdd 0 off_i thp det_driver
+xd5 vdd 0 off_i thn det_driver
+xd6 vdd 0 off_i sr det_driver
+xd7 vdd 0 off_i sf det_driver
 
 xdut vdet 0 hr hs vcm vth det_en_r det_en_s az thp thn sr sf rise fall detector
 crise rise 0 5f

@@ -38,7 +38,7 @@ vshr shr_i 0 pulse(0 {vdd} {t0} 1n 1n {4*tc-1n} {trow} 5)
 vshs1 shs_a 0 pulse(0 {vdd} {t0+6*tc} 1n 1n {4*tc-1n} {trow} 5)
 venr1 enr_a 0 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 5)
 venr2 enr_b enr_a pulse(0 {vdd} {t0+10*tc} 1n 1n {2*tc-1n} {trow} 5)
-vens1 ens_a 0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 5)
+vens1 ens_a 0 pulse(0 {vdd} {t0+9.5*tc} 1n 1n {2.5*tc-1n} {trow} 5)
 vthp thp_i 0 pulse(0 {vdd} {t0+10*tc} 1n 1n {tc-1n} {trow} 5)
 vsr sr_i 0 pulse(0 {vdd} {t0+10.5*tc} 1n 1n {0.5*tc-1n} {trow} 5)
 vthn thn_i 0 pulse(0 {vdd} {t0+11*tc} 1n 1n {tc-1n} {trow} 5)
@@ -60,13 +60,13 @@ xd2 vdd 0 shs_i shs driver
 
 * detector drivers, on the detector's supply since they serve nothing else
 vsense vdet vdrv 0
-xd3 vdrv 0 enr_i det_en_r driver
-xd4 vdrv 0 ens_i det_en_s driver
-xd5 vdrv 0 az_i az driver
-xd6 vdrv 0 thp_i thp driver
-xd7 vdrv 0 thn_i thn driver
-xd8 vdrv 0 sr_i sr driver
-xd9 vdrv 0 sf_i sf driver
+xd3 vdrv 0 enr_i det_en_r det_driver
+xd4 vdrv 0 ens_i det_en_s det_driver
+xd5 vdrv 0 az_i az det_driver
+xd6 vdrv 0 thp_i thp det_driver
+xd7 vdrv 0 thn_i thn det_driver
+xd8 vdrv 0 sr_i sr det_driver
+xd9 vdrv 0 sf_i sf det_driver
 
 xdut vdet 0 hr hs vcm vth det_en_r det_en_s az thp thn sr sf rise fall detector
 

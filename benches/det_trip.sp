@@ -66,7 +66,7 @@ vshs2 shs_2 shs_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2.5*tc-1n} {trow} 2)
 venr1 enr_1 enr_0 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 17)
 venr2 enr_2 enr_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2*tc-1n} {trow} 17)
 venr3 enr_3 enr_2 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
-vens1 ens_1 ens_0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 17)
+vens1 ens_1 ens_0 pulse(0 {vdd} {t0+9.5*tc} 1n 1n {2.5*tc-1n} {trow} 17)
 vens2 ens_2 ens_1 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 vaz1 az_i az_0 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 vthp1 thp_1 0 pulse(0 {vdd} {t0+10*tc} 1n 1n {tc-1n} {trow} 17)
@@ -79,7 +79,7 @@ vshr2 shr_i shr_1 pulse(0 {vdd} {t1} 1n 1n {4*tc-1n} {ttrial} {trials})
 vshs3 shs_i shs_2 pulse(0 {vdd} {t1+6*tc} 1n 1n {4*tc-1n} {ttrial} {trials})
 venr4 enr_4 enr_3 pulse(0 {vdd} {t1+3*tc} 1n 1n {tc-1n} {ttrial} {trials})
 venr5 enr_i enr_4 pulse(0 {vdd} {t1+10*tc} 1n 1n {2*tc-1n} {ttrial} {trials})
-vens3 ens_i ens_2 pulse(0 {vdd} {t1+9*tc} 1n 1n {3*tc-1n} {ttrial} {trials})
+vens3 ens_i ens_2 pulse(0 {vdd} {t1+9.5*tc} 1n 1n {2.5*tc-1n} {ttrial} {trials})
 vthp2 thp_i thp_1 pulse(0 {vdd} {t1+10*tc} 1n 1n {tc-1n} {ttrial} {trials})
 vsr2 sr_i sr_1 pulse(0 {vdd} {t1+10.5*tc} 1n 1n {0.5*tc-1n} {ttrial} {trials})
 vthn2 thn_i thn_1 pulse(0 {vdd} {t1+11*tc} 1n 1n {tc-1n} {ttrial} {trials})
@@ -88,13 +88,13 @@ vsf2 sf_i sf_1 pulse(0 {vdd} {t1+11.5*tc} 1n 1n {0.5*tc-1n} {ttrial} {trials})
 * control drivers
 xd1 vdd 0 shr_i shr driver
 xd2 vdd 0 shs_i shs driver
-xd3 vdd 0 enr_i det_en_r driver
-xd4 vdd 0 ens_i det_en_s driver
-xd5 vdd 0 az_i az driver
-xd6 vdd 0 thp_i thp driver
-xd7 vdd 0 thn_i thn driver
-xd8 vdd 0 sr_i sr driver
-xd9 vdd 0 sf_i sf driver
+xd3 vdd 0 enr_i det_en_r det_driver
+xd4 vdd 0 ens_i det_en_s det_driver
+xd5 vdd 0 az_i az det_driver
+xd6 vdd 0 thp_i thp det_driver
+xd7 vdd 0 thn_i thn det_driver
+xd8 vdd 0 sr_i sr det_driver
+xd9 vdd 0 sf_i sf det_driver
 
 xdut vdet 0 hr hs vcm vth det_en_r det_en_s az thp thn sr sf rise fall detector
 

@@ -19,13 +19,13 @@ abridge_code [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dvalid drepeat]
 xdclk vdd vss clk clkd driver
 xdshr vdd vss lshr shr driver
 xdshs vdd vss lshs shs driver
-xdenr vdd vss lden_r den_r driver
-xdens vdd vss lden_s den_s driver
-xdaz vdd vss laz az driver
-xdthp vdd vss lthp thp driver
-xdthn vdd vss lthn thn driver
-xdsr vdd vss lsr sr driver
-xdsf vdd vss lsf sf driver
+xdenr vdd vss lden_r den_r det_driver
+xdens vdd vss lden_s den_s det_driver
+xdaz vdd vss laz az det_driver
+xdthp vdd vss lthp thp det_driver
+xdthn vdd vss lthn thn det_driver
+xdsr vdd vss lsr sr det_driver
+xdsf vdd vss lsf sf det_driver
 xdpd vdd vss lpd_n pd_n driver
 xdrun vdd vss lrun run driver
 xdrst vdd vss lrst rst driver
