@@ -6,7 +6,6 @@ modulator and bias in power-down
 .option rshunt=1e12
 
 vmod vmod 0 {vdd}
-vdd vdd 0 {vdd}
 vcms vcms 0 {vcm}
 rcm vcms vcm 100
 ccm vcm 0 100p
@@ -29,11 +28,15 @@ rhs hss hs 1g
 chs hs 0 4p
 
 * the column clock keeps running in power-down, since other columns convert
-vclk clk_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-xdclk vdd 0 clk_in clk driver
-xdpd vdd 0 0 pd_n driver
-xdrun vdd 0 0 run driver
-xdrst vdd 0 0 rst driver
+vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clk_src clk_in 200
+
+* control drivers, run and pd_n low as after a conversion
+* they serve only the modulator and bias, so they sit on vmod and their switching is counted
+xdclk vmod 0 clk_in clk driver
+xdpd vmod 0 0 pd_n driver
+xdrun vmod 0 0 run driver
+xdrst vmod 0 0 rst driver
 
 xbias vmod 0 pd_n vbn vbp bias
 xphases vmod 0 clk run p1 p1e p2 p2e p1b p1eb p2b p2eb strobe phases
