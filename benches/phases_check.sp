@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vsense vdd vddp 0
 vclk clk_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vrun run_in 0 pwl(0 0 401n 0 402n {vdd} 1201n {vdd} 1202n 0)
-xdc vdd 0 clk_in clk driver
 xdr vdd 0 run_in run driver
+xdc vdd 0 clk_in run clk clock_gate
 xdut vddp 0 clk run p1 p1e p2 p2e p1b p1eb p2b p2eb strobe phases
 
 * levels the switches see in use (vcm, vcmi, first-stage drains, vbpl), each through 100 Ohm

@@ -33,7 +33,7 @@ rclk clk_src clk_in 200
 
 * control drivers, run and pd_n low as after a conversion
 * they serve only the modulator and bias, so they sit on vmod and their switching is counted
-xdclk vmod 0 clk_in clk driver
+xdclk vmod 0 clk_in run clk clock_gate
 xdpd vmod 0 0 pd_n driver
 xdrun vmod 0 0 run driver
 xdrst vmod 0 0 rst driver
