@@ -11,6 +11,11 @@ and 29 minutes of CPU. Two benches ran at a time, and signoff sim ran the two ru
 (the crossing and the same crossing at -40 C) and of bias_start side by side, so up to four
 ngspice processes ran at once.
 
+det_charge and phases_check ran again at each crossing with `signoff sim benches/crossings.toml
+BENCH --corner C -j 1`, two at a time, on commit f8171f3 on 2026-12-24: det_charge with the
+detector's seven control drivers on the detector's supply, and phases_check with its clock through
+the clock gate. Their rows below come from that run.
+
 phases_check loads each phase with the gates of the switches it drives in int1, int2 and the
 quantizer, and hold_settle loads the holds with int1's samplers and the detector's copy switch.
 int1_step takes int1 from its extracted layout (First integrator layout), and every other block
@@ -146,51 +151,52 @@ Results
      - right, 0.7 ns
      - right, 0.7 ns
    * - phases_check, non-overlap (1 to 2 ns)
-     - 1.12 ns
-     - 1.73 ns
+     - 1.11 ns
+     - 1.74 ns
      - **0.80 ns**
      - 1.15 ns
-     - 1.21 ns
-     - 1.08 ns
+     - 1.22 ns
+     - 1.09 ns
    * - phases_check, early phase lead (1 to 2 ns)
      - 1.13 ns
      - 1.63 ns
-     - **0.80 ns**
+     - **0.81 ns**
      - 1.10 ns
-     - 1.22 ns
+     - 1.23 ns
      - 1.03 ns
    * - phases_check, strobe lag after phi2 (0.5 ns), every phase low while idle
-     - 1.05 ns, yes
+     - 1.04 ns, yes
      - 1.61 ns, yes
      - 0.75 ns, yes
      - 1.07 ns, yes
-     - 1.15 ns, yes
+     - 1.14 ns, yes
      - 1.01 ns, yes
-   * - det_charge, charge a row (2 pC)
+   * - det_charge, charge a row with the detector's drivers (2 pC)
+     - 1.16 pC
      - 1.03 pC
-     - 0.98 pC
-     - 1.29 pC
-     - 1.59 pC
-     - 1.10 pC
-     - 1.19 pC
+     - 1.41 pC
+     - 1.63 pC
+     - 1.20 pC
+     - 1.28 pC
    * - det_charge, event and repeat flags, hold kick (0.5 mV)
      - both right, 0.0002 mV
      - both right, 0.031 mV
      - both right, 0.0027 mV
      - both right, 0.049 mV
-     - both right, 0.0009 mV
-     - both right, 0.0011 mV
+     - both right, 0.0008 mV
+     - both right, 0.0010 mV
 
 Findings
 --------
 
-Three rows missed. At ff_cold_high the non-overlap and the early lead of the phase generator both
-read 0.80 ns against 1 to 2 ns, and at ss_hot_low hold_settle read 0.152 mV against 0.12 mV. Every
+Three rows missed. At ff_cold_high the non-overlap and the early lead of the phase generator read
+0.80 and 0.81 ns against 1 to 2 ns, and at ss_hot_low hold_settle read 0.152 mV against 0.12 mV. Every
 other row met at every crossing.
 
 The phase generator's non-overlap and early lead follow the supply more than the passives. With
 the switch gates as loads they run from 0.80 ns at ff_cold_high to 1.73 ns (non-overlap) and
-1.63 ns (early lead) at ss_hot_low. The non-overlap spread of 2.2 to 1 exceeds the 2 to 1 of the
+1.63 ns (early lead) at ss_hot_low, and the clock gate ahead of the generator moved none of them
+by more than 0.01 ns. The non-overlap spread of 2.2 to 1 exceeds the 2 to 1 of the
 window, so no resistor value fits both ends, and the delay must follow the supply less (a starved
 stage fed from the bias, for example). The earlier run (commit a9a685c), with an ideal 200 fF on
 each phase, read 0.93 ns at ff_cold_high and 2.08 ns at ss_hot_low. The miss is on the open list

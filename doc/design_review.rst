@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan and the specification added the cases R1 to R4, the
-review of the landed column the cases L1 to L7, and the review of the corners and layout landings
-the cases E1 to E9. Each row gives the failing case, its severity, the fix taken and the run or
+review of the landed column the cases L1 to L7, the review of the corners and layout landings
+the cases E1 to E9, and later readings of the column the cases F1 onward. Each row gives the failing case, its severity, the fix taken and the run or
 test that now covers it.
 
 .. list-table::
@@ -294,3 +294,9 @@ simulator settings, which gave the cases E1 to E9.
        cause of the high rise trip at ff_hot found and mended.
      - the trip rows at every corner on that bench, and a row-sequence case at
        ff_hot in which a 28 mV change converts, once built
+   * - F1
+     - The phase clock's driver toggled in power-down (417 nA at tt) and the detector's drivers
+       leaked 3.2 pC a row at ff_hot, unjudged.
+     - high
+     - Clock gated ahead of its driver, lean detector drivers, side s woken half a cycle later.
+     - powerdown, det_charge

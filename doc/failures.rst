@@ -729,3 +729,32 @@ Fix
   chgtol = 1e-13 is not used. chgtol = 3e-14 stopped at the same point of the cycle, mostly at
   the falling edge of the quantizer strobe, ten times on 6 of 20 decks, so the column benches
   keep ngspice's default (Simulator setting of the column benches).
+
+Control drivers outside the judged supply
+-----------------------------------------
+
+Symptom
+  With the phase clock's driver on the judged supply and the clock running through 200 Ohm, the
+  powerdown bench read 417.4 nA at tt against 200 nA, where the blocks alone drew 6.6 nA. With the
+  detector's seven control drivers on the detector's supply, det_charge read 5.10 pC a row at
+  ff_hot against 2 pC (3.23 pC of it the drivers'), 1.52 pC at tt and 1.11 pC at ss_cold.
+
+Cause
+  The run gate sat inside the phase generator, behind the clock driver, so the driver and its
+  wiring toggled on every cycle of every row. The detector's drivers were the column's common
+  driver, whose 2 um and 4 um output stages are sized for a few hundred fF of switch gates and
+  leak 16 to 32 nA each at ff and 105 C, against loads of about 10 fF. Both benches had put the
+  drivers on a supply that no figure read.
+
+Fix
+  A clock gate (blocks/clock_gate.spice) takes the place of the clock driver: its first stage
+  is a NAND of clk and run, so with run low nothing behind the column's clock input toggles, and
+  the modulator, bias and their four drivers draw 7.34 nA at tt and 164.6 nA at 105 C. The
+  detector's controls get their own driver (blocks/det_driver.spice), minimum-width stacked
+  NMOS and 0.5 um PMOS, which leaks about 0.7 nA at ff_hot and gives edges of about 1 ns. That
+  brought det_charge to 2.09 pC at ff_hot, still over the limit, and the detector's own share was
+  then cut in two ways: the buffer of the copy switch's gate, low for all but one cycle a row,
+  got a 0.5 um PMOS in place of a short one that leaked 5.4 nA, and side s wakes in the middle of
+  cycle 9 instead of at its start, still with shs closed, which saves half a cycle of one
+  amplifier and the reference. det_charge then reads 1.23, 0.91 and 1.95 pC at tt, ss_cold and
+  ff_hot, of which the drivers draw 0.13, 0.11 and 0.22 pC (run Y).

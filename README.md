@@ -40,9 +40,9 @@ its reason. Blank cells are corners at which the row does not apply.
 | bias_start | min 1 uA | 10.06 uA | 6.04 uA | 16.50 uA | schematic | W | met |
 | trip_rise | 14 to 26 mV | 13.2 to 25.2 mV | 15.5 to 22.8 mV | 9.0 to 27.3 mV (28 samples) | schematic | D | open: the spread needs offset storage or a preamplifier (Trip spread attempts) |
 | trip_fall | 14 to 26 mV | 11.4 to 26.0 mV | 9.9 to 28.0 mV | 11.0 to 29.0 mV (28 samples) | schematic | D | open: as trip_rise |
-| detector_charge | max 2 pC | 1.14 pC | 0.82 pC | 1.87 pC | schematic | W | met |
-| powerdown | max 200 nA | 6.63 nA | | | int1 extracted | W | met |
-| powerdown_hot | reported | 147.4 nA at 105 C | | | int1 extracted | W | stretch |
+| detector_charge | max 2 pC | 1.23 pC | 0.91 pC | 1.95 pC | schematic | Y | met |
+| powerdown | max 200 nA | 7.34 nA | | | int1 extracted | Y | met |
+| powerdown_hot | reported | 164.6 nA at 105 C | | | int1 extracted | Y | stretch |
 | int1_pm | min 60 deg | 66.1 deg | 68.6 deg | 63.5 deg | int1 extracted | W | met |
 | int1_cm_pm | min 45 deg | 96.7 deg | 95.7 deg | 99.6 deg | int1 extracted | W | met |
 | int2_pm | min 60 deg | 74.0 deg | 78.8 deg | 72.5 deg | schematic | W | met |
@@ -89,6 +89,13 @@ its reason. Blank cells are corners at which the row does not apply.
 | trip_search | min 1, 30 samples | 29 of 30 | 30 of 30 | 28 of 30 | schematic | W | open: sample 12 at tt and samples 8 and 21 at ff_hot stop on a time step at node vcm |
 | settle (signoff/int1.toml) | max 45 ns | 12.1 ns | 18.6 ns | 11.2 ns | int1 extracted alone | W | met |
 
+detector_charge is the supply charge of one 120-cycle row, the larger of an event row and a repeat
+row, neither of them the first after power-up, drawn by the detector and the seven drivers of its
+controls (det_en_r, det_en_s, az, thp, thn, sr and sf). The holds and their two drivers, which
+every column needs, are not in it. powerdown and powerdown_hot cover the bias, the phase generator
+with its clock gate, int1, int2, the quantizer and the drivers of pd_n, run and rst, with the
+column clock running at 10 MHz through 200 Ohm with 1 ns edges.
+
 Run W ran every row. Its report gives no statistic for a trip row while a sample stops short, so
 the trip rows keep run D's figures, where every sample of 30 ran on the schematic. The rows
 quantizer_decision, phases_idle, detector_event, detector_repeat and conversion_flags count passes.
@@ -122,6 +129,7 @@ sample time and the CPU budget (Budgets, below), and the conversion over mismatc
 | O | the whole `.ci/run` on a clean clone with an empty HOME | 52b6a76 | 2026-12-23 | 5031 s on 8 cores |
 | Q | the whole `.ci/run` on a clean clone with an empty HOME, with `make mismatch` beside it at the lowest priority | ec22c3b | 2026-12-23 | 6342 s on 8 cores |
 | W | the whole `.ci/run` on a clean clone with an empty HOME, the row history and dark pixel as benches of their own | 97f8d8b | 2026-12-24 | 7202 s on 8 cores, 806 minutes of CPU |
+| Y | `signoff sim signoff/helder.toml BENCH --corner C` at each corner, det_charge at bb68a9b and powerdown at f8171f3 | bb68a9b, f8171f3 | 2026-12-24 | under a minute a run |
 
 ## Use
 
