@@ -12,6 +12,7 @@ module sequencer_rows_tb;
   logic [9:0] code;
   int failures = 0;
   int conversions = 0;
+  logic early_copy;
 
   sequencer dut (.*);
 
@@ -23,7 +24,16 @@ module sequencer_rows_tb;
     #10 row = 1'b1;
     @(posedge clk);
     #10 row = 1'b0;
-    repeat (118) @(posedge clk);
+    @(posedge clk);
+    #10 early_copy = det_en_r;
+    repeat (117) @(posedge clk);
+  endtask
+
+  task automatic expect_early_copy(input logic wanted, input string what);
+    if (early_copy !== wanted) begin
+      $display("FAIL detector side r in cycle 1 of the %s: %b, expected %b", what, early_copy, wanted);
+      failures++;
+    end
   endtask
 
   task automatic expect_conversions(input int wanted, input string what);
@@ -45,8 +55,11 @@ module sequencer_rows_tb;
 
     strobe_row(2);
     expect_conversions(1, "first row after reset");
+    expect_early_copy(1'b1, "first row after reset");
 
-    for (int n = 0; n < 15; n++)
+    strobe_row(0);
+    expect_early_copy(1'b0, "second row");
+    for (int n = 1; n < 15; n++)
       strobe_row(0);
     expect_conversions(1, "fifteen repeated rows");
 
@@ -76,7 +89,7 @@ module sequencer_rows_tb;
     expect_conversions(5, "row that fell beyond the threshold");
     expect_code(10'd0, "all zeros");
 
-    $display("%0d passed, %0d failed", 10 - failures, failures);
+    $display("%0d passed, %0d failed", 12 - failures, failures);
     $finish;
   end
 

@@ -15,4 +15,4 @@ def test_row_decisions_in_icarus(tmp_path):
     print(text)
     tally = re.search(r"^(\d+) passed, (\d+) failed$", text, re.M)
     assert tally, "the row bench printed no tally"
-    assert int(tally[2]) == 0 and int(tally[1]) == 10
+    assert int(tally[2]) == 0 and int(tally[1]) == 12
