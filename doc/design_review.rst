@@ -300,3 +300,9 @@ simulator settings, which gave the cases E1 to E9.
      - high
      - Clock gated ahead of its driver, lean detector drivers, side s woken half a cycle later.
      - powerdown, det_charge
+   * - F2
+     - After power-up the detector's discharged copy pulled the first row's reset hold 19 to
+       32 mV low, so the next row was judged against it.
+     - medium
+     - The first row after reset copies hr through its whole reset window.
+     - first_rows

@@ -758,3 +758,28 @@ Fix
   cycle 9 instead of at its start, still with shs closed, which saves half a cycle of one
   amplifier and the reference. det_charge then reads 1.23, 0.91 and 1.95 pC at tt, ss_cold and
   ff_hot, of which the drivers draw 0.13, 0.11 and 0.22 pC (run Y).
+
+Reset hold pulled by the detector's copy after power-up
+-------------------------------------------------------
+
+Symptom
+  In the first_rows bench, the pixel, the holds and the detector under the sequencer, the first
+  row after power-up held its double sample 21.9, 31.8 and 19.4 mV under that of the same pixel
+  on holds alone at tt, ss_cold and ff_hot. The second row, from the same reset drain, was then
+  compared with that pulled row, and at tt and ss_cold a pixel that rose by 5 mV converted again.
+
+Cause
+  The detector copies hr onto its 1.6 pF capacitor in cycle 3, the last cycle of the reset
+  sample. After power-up that capacitor starts from 0 V, so the copy draws about 1 pC from the
+  column line through the hold, and the line has less than a cycle to recover before shr opens.
+  In later rows the copy starts from the previous reset level and the pull is a small part of the
+  change between rows. The conversion bench lands each input on the level that the column itself
+  samples, and det_trip and det_charge drive stand-in holds from a source, so none of them showed
+  it.
+
+Fix
+  On the first row after reset the sequencer powers side r, and with it the copy, from cycle 0,
+  so the copy runs through the whole reset window together with the hold. The first rows then hold
+  within 0.37, 0.22 and 0.98 mV of the pixel's own double sample at tt, ss_cold and ff_hot, and
+  both second rows decide right at every corner (run Y). Other rows keep the one-cycle copy, so
+  the detector charge, judged on rows after the first, does not change.

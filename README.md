@@ -71,6 +71,8 @@ its reason. Blank cells are corners at which the row does not apply.
 | conversion_gain | 0.95 to 1.05 | 1.002 | 1.008 | 0.996 | int1 extracted | W | met |
 | row_spread | max 1 code | 1 code | | | int1 extracted | W | met |
 | dark_shift | -2 to 2 codes | 1 code | | | int1 extracted | W | met |
+| first_row_cds | max 4.68 mV | 0.54 mV | 0.22 mV | 0.98 mV | schematic | Y | met |
+| first_row_decision | min 1 | 1 | 1 | 1 | schematic | Y | met |
 | hold_settle | max 0.12 mV | 0.0049 mV | 1.37 mV | 0.011 mV | schematic | W | open at ss_cold: the detector's copy of hr still draws on the hold when its window closes (Design failures, Reset hold short after the detector copy) |
 | hold_leak | max 2 mV | 0.018 mV | 0.0013 mV | 0.43 mV | schematic | W | met |
 | hold_droop_cm | max 10 mV | 0.59 mV | 0.64 mV | 0.98 mV | int1 extracted | W | met |
@@ -95,6 +97,9 @@ controls (det_en_r, det_en_s, az, thp, thn, sr and sf). The holds and their two 
 every column needs, are not in it. powerdown and powerdown_hot cover the bias, the phase generator
 with its clock gate, int1, int2, the quantizer and the drivers of pd_n, run and rst, with the
 column clock running at 10 MHz through 200 Ohm with 1 ns edges.
+first_row_cds compares the double sample held on the first row after power-up, and on a second
+row from the same reset drain, with that of the same pixel on holds alone, and first_row_decision
+asks the second row to repeat after a 5 mV change and to convert after a 40 mV fall.
 
 Run W ran every row. Its report gives no statistic for a trip row while a sample stops short, so
 the trip rows keep run D's figures, where every sample of 30 ran on the schematic. The rows
@@ -129,7 +134,7 @@ sample time and the CPU budget (Budgets, below), and the conversion over mismatc
 | O | the whole `.ci/run` on a clean clone with an empty HOME | 52b6a76 | 2026-12-23 | 5031 s on 8 cores |
 | Q | the whole `.ci/run` on a clean clone with an empty HOME, with `make mismatch` beside it at the lowest priority | ec22c3b | 2026-12-23 | 6342 s on 8 cores |
 | W | the whole `.ci/run` on a clean clone with an empty HOME, the row history and dark pixel as benches of their own | 97f8d8b | 2026-12-24 | 7202 s on 8 cores, 806 minutes of CPU |
-| Y | `signoff sim signoff/helder.toml BENCH --corner C` at each corner, det_charge at bb68a9b and powerdown at f8171f3 | bb68a9b, f8171f3 | 2026-12-24 | under a minute a run |
+| Y | `signoff sim signoff/helder.toml BENCH --corner C` at each corner, powerdown at f8171f3, det_charge and first_rows at e939ab3 | f8171f3, e939ab3 | 2026-12-24 | under a minute a run |
 
 ## Use
 
