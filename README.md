@@ -22,6 +22,46 @@ in blocks/, and is designed for 1.08 V to 1.32 V over -40 C to 105 C. The sequen
 synthesisable SystemVerilog that runs inside ngspice through d_cosim with a Verilator library.
 blocks/column.spice joins the blocks, the sequencer and the transistor drivers of every control.
 
+## Ports
+
+The column subcircuit is `column` in blocks/column.spice. The reference levels set the full scale
+and the detector's threshold: the decimator's scale of 117/256 and offset of 551 assume vrefp and
+vrefn 0.8 V apart, and the detector trips at a quarter of vth less vcm. Other levels give
+another transfer and another trip point. Every conversion and detector bench of the project drives
+the levels below, each from a source through 100 Ohm with 100 pF, as a bank of columns shares them.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for every block and driver |
+| col | input | 0.25 to 0.85 V | column line from the pixel's source follower, through 1 kOhm in the benches |
+| clk | input | 10 MHz, 0 to vdd | conversion and row clock |
+| rst_n | input | logic | reset, low active, after which the first row converts |
+| row | input | logic pulse | starts a row; rows at least 120 cycles apart |
+| force | input | logic | converts the row whatever the detector decides |
+| vcm | reference | 0.55 V | hold and bottom-plate common mode, OTA output common mode |
+| vcmi | reference | 0.30 V | OTA input common mode |
+| vrefp, vrefn | reference | 0.95 V, 0.15 V | feedback DAC, 0.8 V apart |
+| vth | reference | vcm + 80 mV (0.63 V) | detector threshold step, 20 mV at the input |
+| code0 to code9 | output | logic | code of the last converted row, held until the next |
+| valid | output | logic pulse | a new code, at cycle 117 of a converted row |
+| repeat | output | logic | the row repeated the last converted row within the threshold |
+
+## Row timing
+
+A row must last at least 120 clock cycles (12 us at 10 MHz). The sequencer counts 120 cycles from
+the row pulse and stores the code at cycle 117. A row pulse that comes earlier cuts the count
+short, and valid still rises with a code taken from fewer samples, which no flag marks.
+
+| Cycles | Action |
+|---|---|
+| 0 to 3 | reset sample (shr closed); the detector copies hr in cycle 3, and on the first row after reset from cycle 0 |
+| 4 and 5 | the pixel's transfer |
+| 6 to the middle of 12 | signal sample (shs closed) |
+| 10 and 11 | threshold steps and the rise and fall decisions of the detector |
+| 12 | decision: convert, or stay powered down and raise repeat |
+| 21 to 116 | 96 counted cycles of a converted row |
+| 117 | code stored, valid |
+
 ## Results
 
 Every row of signoff/helder.toml and signoff/int1.toml is listed below at the three corners with
@@ -120,11 +160,17 @@ the ideal code of the input that its own run sampled.
 | +0.27 V | 721 | 743 | 726 | 742 | 719 | 746 |
 | +0.54 V | 954 | 972 | 959 | 973 | 946 | 973 |
 
+Every code sits 14 to 27 codes under its ideal code, the offset that int1's drawn clock coupling
+puts on the input (Design review, E1). The ends of the range are lost to it. Measured at tt on
+commit 1b68700 in that review, inputs from -0.600 V to about -0.575 V all read code 0, and
++0.600 V reads 1005, so codes above about 1005 are not reached. The range stays on the open list
+until the offset is mended.
+
 The open list also holds items that are not rows: the real-number model and its sweep, the
 sequencer's bench, reset test and flow, two planted faults still to be built, the phase
 generator and the holds at crossings of the ranges (Crossings of the ranges), the det_trip
-sample time and the CPU budget (Budgets, below), and the conversion over mismatch seeds
-(Conversion over mismatch seeds).
+sample time and the CPU budget (Budgets, below), the conversion over mismatch seeds
+(Conversion over mismatch seeds), and the ends of the input range lost to int1's offset.
 
 ### Runs
 
