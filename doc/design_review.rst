@@ -307,8 +307,8 @@ simulator settings, which gave the cases E1 to E9.
      - The first row after reset copies hr through its whole reset window.
      - first_rows
    * - F3
-     - The documents named no reference level and no least row length, and did not say that
-       int1's offset loses the ends of the input range.
+     - The documents named no reference level or least row length, nor the input range's lost
+       ends.
      - low
-     - The overview gives the ports with their levels, the row timing and the lost range ends.
-     - the overview's Ports, Row timing and Results
+     - Ports, row timing and the lost range ends in the overview.
+     - the overview
