@@ -15,8 +15,8 @@ abridge_code [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dvalid drepeat]
 + [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid repeat] to_analog
 
 * control drivers
-* the phase clock comes from the analog clock, so no bridge switches on every cycle; it is
-* gated by run here, so that in power-down nothing behind the column's clock input toggles
+* the phase clock comes from the analog clock, so no bridge switches on every cycle, and is gated
+* by run ahead of its buffer, so nothing behind the clock input toggles in power-down
 xdclk vdd vss clk run clkd clock_gate
 xdshr vdd vss lshr shr driver
 xdshs vdd vss lshs shs driver
