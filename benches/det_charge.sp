@@ -39,7 +39,7 @@ vshs1 shs_a 0 pulse(0 {vdd} {t0+6*tc} 1n 1n {4*tc-1n} {trow} 5)
 venr0 enr_0 0 pulse(0 {vdd} {t0} 1n 1n {3*tc-1n} {trow} 1)
 venr1 enr_a enr_0 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 5)
 venr2 enr_b enr_a pulse(0 {vdd} {t0+10*tc} 1n 1n {2*tc-1n} {trow} 5)
-vens1 ens_a 0 pulse(0 {vdd} {t0+9.5*tc} 1n 1n {2.5*tc-1n} {trow} 5)
+vens1 ens_a 0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 5)
 vthp thp_i 0 pulse(0 {vdd} {t0+10*tc} 1n 1n {tc-1n} {trow} 5)
 vsr sr_i 0 pulse(0 {vdd} {t0+10.5*tc} 1n 1n {0.5*tc-1n} {trow} 5)
 vthn thn_i 0 pulse(0 {vdd} {t0+11*tc} 1n 1n {tc-1n} {trow} 5)

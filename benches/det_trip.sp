@@ -68,7 +68,7 @@ venr6 enr_6 enr_0 pulse(0 {vdd} {t0} 1n 1n {3*tc-1n} {trow} 1)
 venr1 enr_1 enr_6 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 17)
 venr2 enr_2 enr_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2*tc-1n} {trow} 17)
 venr3 enr_3 enr_2 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
-vens1 ens_1 ens_0 pulse(0 {vdd} {t0+9.5*tc} 1n 1n {2.5*tc-1n} {trow} 17)
+vens1 ens_1 ens_0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 17)
 vens2 ens_2 ens_1 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 vaz1 az_i az_0 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 vthp1 thp_1 0 pulse(0 {vdd} {t0+10*tc} 1n 1n {tc-1n} {trow} 17)
@@ -81,7 +81,7 @@ vshr2 shr_i shr_1 pulse(0 {vdd} {t1} 1n 1n {4*tc-1n} {ttrial} {trials})
 vshs3 shs_i shs_2 pulse(0 {vdd} {t1+6*tc} 1n 1n {4*tc-1n} {ttrial} {trials})
 venr4 enr_4 enr_3 pulse(0 {vdd} {t1+3*tc} 1n 1n {tc-1n} {ttrial} {trials})
 venr5 enr_i enr_4 pulse(0 {vdd} {t1+10*tc} 1n 1n {2*tc-1n} {ttrial} {trials})
-vens3 ens_i ens_2 pulse(0 {vdd} {t1+9.5*tc} 1n 1n {2.5*tc-1n} {ttrial} {trials})
+vens3 ens_i ens_2 pulse(0 {vdd} {t1+9*tc} 1n 1n {3*tc-1n} {ttrial} {trials})
 vthp2 thp_i thp_1 pulse(0 {vdd} {t1+10*tc} 1n 1n {tc-1n} {ttrial} {trials})
 vsr2 sr_i sr_1 pulse(0 {vdd} {t1+10.5*tc} 1n 1n {0.5*tc-1n} {ttrial} {trials})
 vthn2 thn_i thn_1 pulse(0 {vdd} {t1+11*tc} 1n 1n {tc-1n} {ttrial} {trials})

@@ -74,7 +74,7 @@ cw33 sn vss 1f  $ wire estimate
 xm30 ar enb_r vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm31 outr xr ar vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ the gain device, near weak inversion; its vsg puts the trip level 0.6 to 1 V up
 xm32 outr vcmf br vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ cascode from vcm keeps the source's drain near its reference, so the mirror ratio holds over corners
-xm33 br nb er vss sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u  $ four times the reference, 0.7 uA at tt
+xm33 br nb er vss sg13_lv_nmos w=7.2u l=1u ng=2 as=1.224p ad=1.224p ps=9.92u pd=9.92u  $ 1.0 uA at tt, 4.3 times the reference; narrower would slow the stage further at ss_cold
 xm35 er end_r nl10 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm135 nl10 end_r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -118,7 +118,7 @@ cw17 ctr vss 2f  $ wire estimate
 xm50 as enb_s vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm51 outs xs as vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as side r
 xm52 outs vcmf bs vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm53 bs nb es vss sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xm53 bs nb es vss sg13_lv_nmos w=7.2u l=1u ng=2 as=1.224p ad=1.224p ps=9.92u pd=9.92u
 xm55 es end_s nl11 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm136 nl11 end_s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

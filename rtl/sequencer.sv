@@ -51,7 +51,6 @@ module sequencer (
   logic        half_rise;
   logic        half_fall;
   logic        half_decide;
-  logic        half_wake_s;
   logic        clock_enable;
   logic [6:0]  ones;
   logic [12:0] twice;
@@ -103,7 +102,7 @@ module sequencer (
       // the first row copies through the whole reset window for the line to recover before shr opens
       enable_r      <= cycle_next == 7'd3 || cycle_next == 7'd10 || cycle_next == 7'd11
                        || (first_row && cycle_next <= 7'd2);
-      enable_s      <= cycle_next == 7'd10 || cycle_next == 7'd11;
+      enable_s      <= cycle_next == 7'd9 || cycle_next == 7'd10 || cycle_next == 7'd11;
       zero_window   <= 1'b0;
       valid         <= 1'b0;
 
@@ -149,12 +148,10 @@ module sequencer (
       half_rise   <= 1'b0;
       half_fall   <= 1'b0;
       half_decide <= 1'b0;
-      half_wake_s <= 1'b0;
     end else begin
       half_rise   <= cycle == 7'd10;
       half_fall   <= cycle == 7'd11;
       half_decide <= cycle == 7'(DECIDE);
-      half_wake_s <= cycle == 7'd9;
     end
   end
 
@@ -186,8 +183,7 @@ module sequencer (
   assign az       = zero_window & !half_decide;
   assign shs      = sample_window & !half_decide;
   assign det_en_r = enable_r & !half_decide;
-  // side s wakes half a cycle ahead of its threshold step, while shs still drives hs
-  assign det_en_s = (enable_s | half_wake_s) & !half_decide;
+  assign det_en_s = enable_s & !half_decide;
   assign pd_n     = converting;
   assign run      = clock_enable;
 
