@@ -12,9 +12,9 @@ and 29 minutes of CPU. Two benches ran at a time, and signoff sim ran the two ru
 ngspice processes ran at once.
 
 det_charge and phases_check ran again at each crossing with `signoff sim benches/crossings.toml
-BENCH --corner C -j 1`, two at a time, on commit f8171f3 on 2026-12-24: det_charge with the
-detector's seven control drivers on the detector's supply, and phases_check with its clock through
-the clock gate. Their rows below come from that run.
+BENCH --corner C -j 1` on 2026-12-24: phases_check on commit f8171f3 with its clock through the
+clock gate, and det_charge on commit 096e33c with the detector's seven control drivers on the
+detector's supply. Their rows below come from those runs.
 
 phases_check loads each phase with the gates of the switches it drives in int1, int2 and the
 quantizer, and hold_settle loads the holds with int1's samplers and the detector's copy switch.
@@ -172,19 +172,19 @@ Results
      - 1.14 ns, yes
      - 1.01 ns, yes
    * - det_charge, charge a row with the detector's drivers (2 pC)
-     - 1.16 pC
-     - 1.03 pC
-     - 1.41 pC
-     - 1.63 pC
-     - 1.20 pC
-     - 1.28 pC
+     - 1.11 pC
+     - 1.05 pC
+     - 1.36 pC
+     - 1.65 pC
+     - 1.17 pC
+     - 1.25 pC
    * - det_charge, event and repeat flags, hold kick (0.5 mV)
      - both right, 0.0002 mV
      - both right, 0.031 mV
      - both right, 0.0027 mV
      - both right, 0.049 mV
-     - both right, 0.0008 mV
-     - both right, 0.0010 mV
+     - both right, 0.0009 mV
+     - both right, 0.0011 mV
 
 Findings
 --------

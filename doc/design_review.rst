@@ -298,7 +298,7 @@ simulator settings, which gave the cases E1 to E9.
      - The phase clock's driver toggled in power-down (417 nA at tt) and the detector's drivers
        leaked 3.2 pC a row at ff_hot, unjudged.
      - high
-     - Clock gated ahead of its driver, lean detector drivers, side s woken half a cycle later.
+     - Clock gated ahead of its driver, lean detector drivers, detector amplifiers a tenth narrower.
      - powerdown, det_charge
    * - F2
      - After power-up the detector's discharged copy pulled the first row's reset hold 19 to

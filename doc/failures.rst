@@ -753,11 +753,14 @@ Fix
   detector's controls get their own driver (blocks/det_driver.spice), minimum-width stacked
   NMOS and 0.5 um PMOS, which leaks about 0.7 nA at ff_hot and gives edges of about 1 ns. That
   brought det_charge to 2.09 pC at ff_hot, still over the limit, and the detector's own share was
-  then cut in two ways: the buffer of the copy switch's gate, low for all but one cycle a row,
-  got a 0.5 um PMOS in place of a short one that leaked 5.4 nA, and side s wakes in the middle of
-  cycle 9 instead of at its start, still with shs closed, which saves half a cycle of one
-  amplifier and the reference. det_charge then reads 1.23, 0.91 and 1.95 pC at tt, ss_cold and
-  ff_hot, of which the drivers draw 0.13, 0.11 and 0.22 pC (run Y).
+  cut next. The buffer of the copy switch's gate, low for all but one cycle a row, got a 0.5 um
+  PMOS in place of a short one that leaked 5.4 nA (2.04 pC). Waking side s in the middle of cycle
+  9 instead of at its start gave 1.95 pC, but at ss_cold the rise latch then tripped on every
+  trial of det_trip (rise_mv at the search's floor of 4.25 mV on every sample run), so that change
+  was taken out again. The amplifier tails were narrowed by a tenth instead, from 8 to 7.2 um,
+  which leaves each amplifier 1.0 uA at tt, 4.3 times the reference. det_charge then reads 1.20,
+  0.88 and 1.94 pC at tt, ss_cold and ff_hot, of which the drivers draw 0.13, 0.11 and 0.22 pC
+  (run Y).
 
 Reset hold pulled by the detector's copy after power-up
 -------------------------------------------------------
@@ -780,6 +783,6 @@ Cause
 Fix
   On the first row after reset the sequencer powers side r, and with it the copy, from cycle 0,
   so the copy runs through the whole reset window together with the hold. The first rows then hold
-  within 0.37, 0.22 and 0.98 mV of the pixel's own double sample at tt, ss_cold and ff_hot, and
+  within 0.53, 0.20 and 0.99 mV of the pixel's own double sample at tt, ss_cold and ff_hot, and
   both second rows decide right at every corner (run Y). Other rows keep the one-cycle copy, so
   the detector charge, judged on rows after the first, does not change.

@@ -80,7 +80,7 @@ its reason. Blank cells are corners at which the row does not apply.
 | bias_start | min 1 uA | 10.06 uA | 6.04 uA | 16.50 uA | schematic | W | met |
 | trip_rise | 14 to 26 mV | 13.2 to 25.2 mV | 15.5 to 22.8 mV | 9.0 to 27.3 mV (28 samples) | schematic | D | open: the spread needs offset storage or a preamplifier (Trip spread attempts) |
 | trip_fall | 14 to 26 mV | 11.4 to 26.0 mV | 9.9 to 28.0 mV | 11.0 to 29.0 mV (28 samples) | schematic | D | open: as trip_rise |
-| detector_charge | max 2 pC | 1.23 pC | 0.91 pC | 1.95 pC | schematic | Y | met |
+| detector_charge | max 2 pC | 1.20 pC | 0.88 pC | 1.94 pC | schematic | Y | met |
 | powerdown | max 200 nA | 7.34 nA | | | int1 extracted | Y | met |
 | powerdown_hot | reported | 164.6 nA at 105 C | | | int1 extracted | Y | stretch |
 | int1_pm | min 60 deg | 66.1 deg | 68.6 deg | 63.5 deg | int1 extracted | W | met |
@@ -111,7 +111,7 @@ its reason. Blank cells are corners at which the row does not apply.
 | conversion_gain | 0.95 to 1.05 | 1.002 | 1.008 | 0.996 | int1 extracted | W | met |
 | row_spread | max 1 code | 1 code | | | int1 extracted | W | met |
 | dark_shift | -2 to 2 codes | 1 code | | | int1 extracted | W | met |
-| first_row_cds | max 4.68 mV | 0.54 mV | 0.22 mV | 0.98 mV | schematic | Y | met |
+| first_row_cds | max 4.68 mV | 0.53 mV | 0.20 mV | 0.99 mV | schematic | Y | met |
 | first_row_decision | min 1 | 1 | 1 | 1 | schematic | Y | met |
 | hold_settle | max 0.12 mV | 0.0049 mV | 1.37 mV | 0.011 mV | schematic | W | open at ss_cold: the detector's copy of hr still draws on the hold when its window closes (Design failures, Reset hold short after the detector copy) |
 | hold_leak | max 2 mV | 0.018 mV | 0.0013 mV | 0.43 mV | schematic | W | met |
@@ -180,7 +180,7 @@ sample time and the CPU budget (Budgets, below), the conversion over mismatch se
 | O | the whole `.ci/run` on a clean clone with an empty HOME | 52b6a76 | 2026-12-23 | 5031 s on 8 cores |
 | Q | the whole `.ci/run` on a clean clone with an empty HOME, with `make mismatch` beside it at the lowest priority | ec22c3b | 2026-12-23 | 6342 s on 8 cores |
 | W | the whole `.ci/run` on a clean clone with an empty HOME, the row history and dark pixel as benches of their own | 97f8d8b | 2026-12-24 | 7202 s on 8 cores, 806 minutes of CPU |
-| Y | `signoff sim signoff/helder.toml BENCH --corner C` at each corner, powerdown at f8171f3, det_charge and first_rows at e939ab3 | f8171f3, e939ab3 | 2026-12-24 | under a minute a run |
+| Y | `signoff sim signoff/helder.toml BENCH --corner C` at each corner, powerdown at f8171f3, det_charge and first_rows at 096e33c | f8171f3, 096e33c | 2026-12-24 | under a minute a run |
 
 ## Use
 
