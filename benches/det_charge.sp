@@ -33,11 +33,11 @@ xp3 shr_b shr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xn4 shs_b shs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp4 shs_b shs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* row sequence, every row; the first after power-up copies hr through its whole reset window
+* row sequence, every row; the first after power-up copies hr a cycle early
 vshr shr_i 0 pulse(0 {vdd} {t0} 1n 1n {4*tc-1n} {trow} 5)
 vshs1 shs_a 0 pulse(0 {vdd} {t0+6*tc} 1n 1n {4*tc-1n} {trow} 5)
-venr0 enr_0 0 pulse(0 {vdd} {t0} 1n 1n {3*tc-1n} {trow} 1)
-venr1 enr_a enr_0 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 5)
+venr0 enr_0 0 pulse(0 {vdd} {t0+2*tc} 1n 1n {tc-1n} {trow} 1)
+venr1 enr_a enr_0 pulse(0 {vdd} {t0+trow+3*tc} 1n 1n {tc-1n} {trow} 4)
 venr2 enr_b enr_a pulse(0 {vdd} {t0+10*tc} 1n 1n {2*tc-1n} {trow} 5)
 vens1 ens_a 0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 5)
 vthp thp_i 0 pulse(0 {vdd} {t0+10*tc} 1n 1n {tc-1n} {trow} 5)

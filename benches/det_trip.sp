@@ -59,13 +59,12 @@ venr0 enr_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
 vens0 ens_0 0 pulse({vdd} 0 {t0-200n} 1n 1n 1 2)
 vaz0 az_0 0 pulse({vdd} 0 {t0-300n} 1n 1n 1 2)
 
-* two converting rows, the first of which copies hr through its whole reset window as after reset,
-* then 15 repeat rows
+* two converting rows, the first of which copies hr in cycle 2 as after reset, then 15 repeat rows
 vshr1 shr_1 shr_0 pulse(0 {vdd} {t0} 1n 1n {4*tc-1n} {trow} 17)
 vshs1 shs_1 shs_0 pulse(0 {vdd} {t0+6*tc} 1n 1n {4*tc-1n} {trow} 17)
 vshs2 shs_2 shs_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2.5*tc-1n} {trow} 2)
-venr6 enr_6 enr_0 pulse(0 {vdd} {t0} 1n 1n {3*tc-1n} {trow} 1)
-venr1 enr_1 enr_6 pulse(0 {vdd} {t0+3*tc} 1n 1n {tc-1n} {trow} 17)
+venr6 enr_6 enr_0 pulse(0 {vdd} {t0+2*tc} 1n 1n {tc-1n} {trow} 1)
+venr1 enr_1 enr_6 pulse(0 {vdd} {t0+trow+3*tc} 1n 1n {tc-1n} {trow} 16)
 venr2 enr_2 enr_1 pulse(0 {vdd} {t0+10*tc} 1n 1n {2*tc-1n} {trow} 17)
 venr3 enr_3 enr_2 pulse(0 {vdd} {t0+12*tc} 1n 1n {0.5*tc-1n} {trow} 2)
 vens1 ens_1 ens_0 pulse(0 {vdd} {t0+9*tc} 1n 1n {3*tc-1n} {trow} 17)

@@ -98,10 +98,9 @@ module sequencer (
       sample_window <= cycle_next >= 7'd6 && cycle_next <= 7'(DECIDE);
       thp           <= cycle_next == 7'd10;
       thn           <= cycle_next == 7'd11;
-      // after reset the detector's copy of hr starts from 0 V and draws on the column line, so
-      // the first row copies through the whole reset window for the line to recover before shr opens
-      enable_r      <= cycle_next == 7'd3 || cycle_next == 7'd10 || cycle_next == 7'd11
-                       || (first_row && cycle_next <= 7'd2);
+      // after reset the detector's copy of hr starts from 0 V and draws on the column line, so the
+      // first row copies a cycle early and leaves the line cycle 3 to recover before shr opens
+      enable_r      <= cycle_next == (first_row ? 7'd2 : 7'd3) || cycle_next == 7'd10 || cycle_next == 7'd11;
       enable_s      <= cycle_next == 7'd9 || cycle_next == 7'd10 || cycle_next == 7'd11;
       zero_window   <= 1'b0;
       valid         <= 1'b0;

@@ -24,14 +24,14 @@ module sequencer_rows_tb;
     #10 row = 1'b1;
     @(posedge clk);
     #10 row = 1'b0;
-    @(posedge clk);
+    repeat (2) @(posedge clk);
     #10 early_copy = det_en_r;
-    repeat (117) @(posedge clk);
+    repeat (116) @(posedge clk);
   endtask
 
   task automatic expect_early_copy(input logic wanted, input string what);
     if (early_copy !== wanted) begin
-      $display("FAIL detector side r in cycle 1 of the %s: %b, expected %b", what, early_copy, wanted);
+      $display("FAIL detector side r in cycle 2 of the %s: %b, expected %b", what, early_copy, wanted);
       failures++;
     end
   endtask
