@@ -304,7 +304,7 @@ simulator settings, which gave the cases E1 to E9.
      - After power-up the detector's discharged copy pulled the first row's reset hold 19 to
        32 mV low, so the next row was judged against it.
      - medium
-     - The first row after reset copies hr through its whole reset window.
+     - The first row after reset copies hr a cycle early. The copy still lags at ss_cold.
      - first_rows
    * - F3
      - The documents named no reference level or least row length, nor the input range's lost

@@ -781,8 +781,19 @@ Cause
   it.
 
 Fix
-  On the first row after reset the sequencer powers side r, and with it the copy, from cycle 0,
-  so the copy runs through the whole reset window together with the hold. The first rows then hold
-  within 0.53, 0.20 and 0.99 mV of the pixel's own double sample at tt, ss_cold and ff_hot, and
-  both second rows decide right at every corner (run Y). Other rows keep the one-cycle copy, so
-  the detector charge, judged on rows after the first, does not change.
+  On the first row after reset the sequencer powers side r, and with it the copy, in cycle 2
+  instead of cycle 3, so the line has cycle 3 to recover before shr opens. The first rows then
+  hold within 2.47, 4.16 and 2.76 mV of the pixel's own double sample at tt, ss_cold and ff_hot
+  (run Y). Other rows keep the copy in cycle 3, so the detector charge, judged on rows after the
+  first, does not change. On eight paired samples at ss_cold det_trip read the same trip points
+  as with the copy in cycle 3.
+
+  The copy itself still ends under the hold, 15 mV at tt and 67 mV at ss_cold, where its
+  transmission gate conducts little (Design review, E4), and the second row is compared with it:
+  a 5 mV rise converts at tt and ss_cold, and a 48 mV fall repeats at ss_cold. first_row_decision
+  stays on the open list. Two other first rows were tried. A copy through the whole reset window
+  (cycles 0 to 3) held within 0.99 mV and decided right at every corner, but it raised det_trip's
+  rise_hr at ss_cold from a mean of 24.2 to 28.1 mV on eight paired samples, and over 30 samples
+  with it the 3-sigma upper end read 40.4 mV, so it was left out. A copy in cycle 1 held the first row within
+  1.3 mV, but the second row's copy then closed a larger gap and held that row 4.88 mV low at
+  ss_cold.

@@ -54,7 +54,7 @@ short, and valid still rises with a code taken from fewer samples, which no flag
 
 | Cycles | Action |
 |---|---|
-| 0 to 3 | reset sample (shr closed); the detector copies hr in cycle 3, and on the first row after reset from cycle 0 |
+| 0 to 3 | reset sample (shr closed); the detector copies hr in cycle 3, and on the first row after reset in cycle 2 |
 | 4 and 5 | the pixel's transfer |
 | 6 to the middle of 12 | signal sample (shs closed) |
 | 10 and 11 | threshold steps and the rise and fall decisions of the detector |
@@ -111,8 +111,8 @@ its reason. Blank cells are corners at which the row does not apply.
 | conversion_gain | 0.95 to 1.05 | 1.002 | 1.008 | 0.996 | int1 extracted | W | met |
 | row_spread | max 1 code | 1 code | | | int1 extracted | W | met |
 | dark_shift | -2 to 2 codes | 1 code | | | int1 extracted | W | met |
-| first_row_cds | max 4.68 mV | 0.53 mV | 0.20 mV | 0.99 mV | schematic | Y | met |
-| first_row_decision | min 1 | 1 | 1 | 1 | schematic | Y | met |
+| first_row_cds | max 4.68 mV | 2.47 mV | 4.16 mV | 2.76 mV | schematic | Y | met |
+| first_row_decision | min 1 | 0 | 0 | 1 | schematic | Y | open at tt and ss_cold: the detector's copy of hr ends 15 and 67 mV under the hold after power-up (Design failures, Reset hold pulled by the detector's copy after power-up) |
 | hold_settle | max 0.12 mV | 0.0049 mV | 1.37 mV | 0.011 mV | schematic | W | open at ss_cold: the detector's copy of hr still draws on the hold when its window closes (Design failures, Reset hold short after the detector copy) |
 | hold_leak | max 2 mV | 0.018 mV | 0.0013 mV | 0.43 mV | schematic | W | met |
 | hold_droop_cm | max 10 mV | 0.59 mV | 0.64 mV | 0.98 mV | int1 extracted | W | met |
@@ -180,7 +180,7 @@ sample time and the CPU budget (Budgets, below), the conversion over mismatch se
 | O | the whole `.ci/run` on a clean clone with an empty HOME | 52b6a76 | 2026-12-23 | 5031 s on 8 cores |
 | Q | the whole `.ci/run` on a clean clone with an empty HOME, with `make mismatch` beside it at the lowest priority | ec22c3b | 2026-12-23 | 6342 s on 8 cores |
 | W | the whole `.ci/run` on a clean clone with an empty HOME, the row history and dark pixel as benches of their own | 97f8d8b | 2026-12-24 | 7202 s on 8 cores, 806 minutes of CPU |
-| Y | `signoff sim signoff/helder.toml BENCH --corner C` at each corner, powerdown at f8171f3, det_charge and first_rows at 096e33c | f8171f3, 096e33c | 2026-12-24 | under a minute a run |
+| Y | `signoff sim signoff/helder.toml BENCH --corner C` at each corner, powerdown at f8171f3, det_charge and first_rows at fbc12b6 | f8171f3, fbc12b6 | 2026-12-24 | under a minute a run |
 
 ## Use
 
