@@ -419,17 +419,19 @@ def convert(point, folder, u, rows, landing=LANDING, cap=None):
     }
 
 
-def stepped(job):
-    """Run job(cap), and again with each step cap of RETRY_CAPS while ngspice stops on a time step.
+def stepped(job, caps=(None, *RETRY_CAPS)):
+    """Run job(cap) with each step cap of caps in turn (None for none) while ngspice stops on a
+    time step.
 
     Such stops come at random instants from logic events (Design failures), and a different
     step sequence goes through them; the code then agrees with the input that its own run
     sampled. The note of a retry leaves out ngspice's own words, which signoff reads as a
     failure of the whole bench.
     """
-    for cap in (None, *RETRY_CAPS):
-        if cap:
-            print(f"{stop}; run again with the step capped at {cap:g} s", file=sys.stderr, flush=True)
+    for attempt, cap in enumerate(caps):
+        if attempt:
+            step = f"the step capped at {cap:g} s" if cap else "no step cap"
+            print(f"{stop}; run again with {step}", file=sys.stderr, flush=True)
         try:
             return job(cap)
         except RuntimeError as error:

@@ -14,14 +14,18 @@ INPUT = 0.27
 FULL_SCALE = 0.6
 CASES = ("equal", "after_rise", "after_fall")
 
+# each deck stops on a time step early in its second row with one step setting or another; all
+# three ran through capped at 8.3 ns, so that setting comes first
+CAPS = (8.3e-9, None, 9.7e-9)
 
-def history(point, name, rows):
-    return conversion.convert(point, point["dir"] / name, INPUT, rows, landing=None, cap=None)
+
+def history(point, name, rows, cap):
+    return conversion.convert(point, point["dir"] / name, INPUT, rows, landing=None, cap=cap)
 
 
 def jobs(point):
-    """The three two-row decks as run_all jobs. One run a deck: the retries with capped steps
-    never got every deck through."""
+    """The three two-row decks as run_all jobs, each run again with another step setting while it
+    stops on a time step."""
     levels = (INPUT, FULL_SCALE, -FULL_SCALE)
     drains = {u: pair for u, (pair, _) in zip(levels, conversion.drains_for(point, levels))}
     rows = {
@@ -29,7 +33,8 @@ def jobs(point):
         "after_rise": [(drains[-FULL_SCALE], False), (drains[INPUT], False)],
         "after_fall": [(drains[FULL_SCALE], False), (drains[INPUT], False)],
     }
-    return [(history, point, name, rows[name]) for name in CASES]
+    return [(conversion.stepped, lambda cap, name=name: history(point, name, rows[name], cap), CAPS)
+            for name in CASES]
 
 
 def report(results):

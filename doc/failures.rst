@@ -430,6 +430,14 @@ Fix
   bench of their own, and the row history, back to its three levels, ran to the end at commit
   416edd6 (`signoff sim signoff/helder.toml row_history --corner tt`): row_spread read 1 code,
   with the ideal transfer taking the drawn column's 53 fF of sharing.
+  With the clock gate, the detector's own drivers and the first row's copy in cycle 2 (the whole
+  CI run on a clean clone of commit 390acbc), the equal deck stopped at 16.65 us, at the start
+  of a rising clock edge of its second row, and took the whole conversion bench at tt with it.
+  Run alone, the same deck stopped there again with no cap and ran to its end capped at 9.7 ns
+  and at 8.3 ns. Capped at 9.7 ns the deck after a rise stopped at 16.55 us and the deck after a
+  fall at 18.25 us, and capped at 8.3 ns all three ran to their ends, in 18 to 19 minutes each
+  with four runs sharing eight cores. The decks of the row history now run capped at 8.3 ns, and
+  a deck that stops runs again with no cap and then capped at 9.7 ns.
 
 Trip search stops at control edges
 ----------------------------------
