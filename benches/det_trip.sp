@@ -115,7 +115,9 @@ cfall fall 0 5f
 .control
 set num_threads=1
 save v(dsr) v(dsf) v(drr) v(drf) v(rise) v(fall) v(xdut.outr) v(xdut.outs)
-tran 10n 241u
+* the step is capped at half the print step: at the print step, ngspice's default cap, a latch strobe
+* in the trial rows stopped some mismatch samples on a time step too small
+tran 10n 241u 0 5n
 
 * the last update ends 1.45 us into the final row; a search that never turned back ends on a limit
 meas tran sr_end find v(dsr) at=240.99u

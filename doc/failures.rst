@@ -459,8 +459,8 @@ Cause
   at driver inputs (Fix).
 
 Fix
-  None yet, so a stopped sample still fails trip_search. A 5 ns cap ran the three samples above
-  past their stops but stopped another, so the deck keeps its 10 ns cap. Three changes to the
+  On the detector of that time none was found: a 5 ns cap ran the three samples above past their
+  stops but stopped another, so the deck kept its 10 ns cap. Three changes to the
   deck alone were tried on the ff_hot samples, each against the deck of commit 4105d60, on
   which samples 1 to 7 ran to their ends and sample 8 stopped at 62.1503 us. A hand run is
   ngspice -b in its own folder on the sample's deck as signoff writes it (``signoff sim
@@ -507,6 +507,14 @@ Fix
   one of these instants. Between step sequences a figure of one sample moved by at most 0.5 mV
   in the runs above, the change that one flipped last trial makes. The nominal samples were not
   run with 0.5 ns edges.
+
+  With the detector and drivers of commit 096e33c, the 10 ns cap stopped samples 14 and 22 at
+  tt, 18 and 19 at ss_cold and 2 at ff_hot, each on an sr or sf strobe edge of a trial row (runs
+  X and Z). Under a 5 ns cap all 90 samples ran to their ends and every search turned back
+  inside its range (run Z2); tt sample 14 gave the same figures under 2, 5 and 7 ns caps, within
+  the 0.5 mV that one flipped last trial makes. The deck now caps
+  its step at 5 ns. A sample took 163 to 202 s of CPU under it, on a machine loaded to seven to
+  nine runs, against about 165 s under the 10 ns cap (Design review, E8).
 
 
 Supply ammeter in the column
@@ -770,6 +778,14 @@ Fix
   0.88 and 1.94 pC at tt, ss_cold and ff_hot, of which the drivers draw 0.13, 0.11 and 0.22 pC
   (run Y).
 
+  The trip points moved with the drivers' slower edges and the narrower tails. On eight paired
+  samples at ss_cold the mean fall trip went from 18.9 to 15.8 mV, about 2.6 mV of it from the
+  tails and 1 mV from the drivers, and at tt the falls read about 2 mV lower. Over the sets of
+  run X the fall span at ff_hot narrowed from 11.0 to 29.0 mV (run D) to 13.8 to 25.5 mV, while
+  its lower end fell from 11.4 to 9.6 mV at tt and from 9.9 to 6.3 mV at ss_cold, and the rise
+  trips on the reset hold at ss_cold reach 33.8 mV against 31.7 mV. The trip rows stay on the
+  open list with these figures.
+
 Reset hold pulled by the detector's copy after power-up
 -------------------------------------------------------
 
@@ -805,3 +821,26 @@ Fix
   with it the 3-sigma upper end read 40.4 mV, so it was left out. A copy in cycle 1 held the first row within
   1.3 mV, but the second row's copy then closed a larger gap and held that row 4.88 mV low at
   ss_cold.
+Dark pixel shift on the drawn int1
+----------------------------------
+
+Symptom
+  dark_shift read 3 codes against 2 at tt in run Z. The dark pixel, both holds near 0.854 V,
+  sampled -2.80 mV and read 490 against an ideal 510, and 0 V about 0.549 V sampled -2.26 mV
+  and read 488 against 511. The bench's two decks at tt on the same commit gave the same codes
+  (run Z1). In run O the row read 1 code, when the two rows sampled -32 and -19 mV; which part
+  of the change between the runs that accounts for was not traced.
+
+Cause
+  The drawn int1. Run Z1 ran the same two decks again with int1's schematic in place of its
+  extraction, and both rows read their ideal codes (511 and 510), so the shift comes with the
+  offset of int1's layout. On the extracted int1 the holds' difference rose by 3.19 mV from the
+  first counted cycle to 35 cycles later on the dark row, against 1.31 mV on the zero row; the
+  holds and the bottom plates are balanced in the extraction (hr and hs 2.23 and 2.26 fF, bsp
+  and bsn 5.88 and 5.99 fF), while the top plates and summing nodes are not (tp and tn 25.0 and
+  21.9 fF, vgp and vgn 18.6 and 25.5 fF; Design review, E1 and E5). Which coupling carries the
+  common mode into the difference was not traced.
+
+Fix
+  Not built yet. The row stays on the open list until int1 is redrawn in common centroid with
+  its halves mirrored.

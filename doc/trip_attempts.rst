@@ -104,8 +104,9 @@ transient, a rising and a falling change on hs and the same on hr. Each search s
 takes six trials in steps of 8 mV down to 0.25 mV, so it reaches 20 plus and minus 15.75 mV. A
 search that never turns back ends on its limit and sets search_ok to 0, which fails the sample in
 the row trip_search. The deck converts two rows before the 15 repeat rows, because the first row
-after the start also settles the detector's copy of hr, and it holds the time step to 10 ns, since
-the default step sequence stopped with a time step too small in the trial rows.
+after the start also settles the detector's copy of hr, and it caps the time step at 5 ns, since
+under the 10 ns print step, ngspice's default cap, five of the 90 samples stopped with a time step
+too small on strobe edges of the trial rows (Design failures, Trip search stops at control edges).
 
 
 Run time of the search
@@ -205,5 +206,6 @@ inside the rails, and the tt stop of attempt 6 sits on the sr edge. The other st
 tables fall on enable edges. With vcm defined last in the deck the same stop names node rise, so the node in the
 message is only the first one in the matrix that fails to converge. A different step sequence
 from the start (the 5 ns cap) went through the three stops tried and stopped elsewhere, so the
-deck keeps its 10 ns cap. det_trip therefore still takes more than twice the 60 s that the plan
-gives a sample, and the whole CI more than its 200 minutes of CPU.
+deck kept its 10 ns cap until the detector of commit 096e33c, on which the 5 ns cap ran all 90
+samples to their ends (run Z2, in the README's Runs). det_trip still takes about three times the
+60 s that the plan gives a sample, and the whole CI more than its 200 minutes of CPU.

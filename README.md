@@ -78,8 +78,8 @@ its reason. Blank cells are corners at which the row does not apply.
 | model_match | max 2 LSB | not run | not run | not run | | | open: the real-number model is not built yet |
 | settle | max 45 ns | 12.0 ns | 18.6 ns | 11.3 ns | int1 extracted | W | met |
 | bias_start | min 1 uA | 10.06 uA | 6.04 uA | 16.50 uA | schematic | W | met |
-| trip_rise | 14 to 26 mV | 13.2 to 25.2 mV | 15.5 to 22.8 mV | 9.0 to 27.3 mV (28 samples) | schematic | D | open: the spread needs offset storage or a preamplifier (Trip spread attempts) |
-| trip_fall | 14 to 26 mV | 11.4 to 26.0 mV | 9.9 to 28.0 mV | 11.0 to 29.0 mV (28 samples) | schematic | D | open: as trip_rise |
+| trip_rise | 14 to 26 mV | 13.5 to 25.2 mV | 14.4 to 23.5 mV | 8.7 to 27.1 mV | schematic | Z2 | open: the spread needs offset storage or a preamplifier (Trip spread attempts) |
+| trip_fall | 14 to 26 mV | 9.9 to 22.5 mV | 6.3 to 24.9 mV | 13.1 to 25.2 mV | schematic | Z2 | open: as trip_rise |
 | detector_charge | max 2 pC | 1.20 pC | 0.88 pC | 1.94 pC | schematic | Y | met |
 | powerdown | max 200 nA | 7.34 nA | | | int1 extracted | Y | met |
 | powerdown_hot | reported | 164.6 nA at 105 C | | | int1 extracted | Y | stretch |
@@ -110,7 +110,7 @@ its reason. Blank cells are corners at which the row does not apply.
 | conversion_flags | min 5 | 5 | 5 | 5 | int1 extracted | W | met |
 | conversion_gain | 0.95 to 1.05 | 1.002 | 1.008 | 0.996 | int1 extracted | W | met |
 | row_spread | max 1 code | 1 code | | | int1 extracted | W | met |
-| dark_shift | -2 to 2 codes | 1 code | | | int1 extracted | W | met |
+| dark_shift | -2 to 2 codes | 3 codes | | | int1 extracted | Z | open: the drawn int1's unbalanced halves; the schematic int1 reads 0 codes (Design failures, Dark pixel shift on the drawn int1) |
 | first_row_cds | max 4.68 mV | 2.47 mV | 4.16 mV | 2.76 mV | schematic | Y | met |
 | first_row_decision | min 1 | 0 | 0 | 1 | schematic | Y | open at tt and ss_cold: the detector's copy of hr ends 15 and 67 mV under the hold after power-up (Design failures, Reset hold pulled by the detector's copy after power-up) |
 | hold_settle | max 0.12 mV | 0.0049 mV | 1.37 mV | 0.011 mV | schematic | W | open at ss_cold: the detector's copy of hr still draws on the hold when its window closes (Design failures, Reset hold short after the detector copy) |
@@ -126,9 +126,9 @@ its reason. Blank cells are corners at which the row does not apply.
 | detector_event | min 1 | 1 | 1 | 1 | schematic | W | met |
 | detector_repeat | min 1 | 1 | 1 | 1 | schematic | W | met |
 | detector_kick | max 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | schematic | W | met |
-| trip_rise_hr | 14 to 26 mV | 13.6 to 24.9 mV | 15.6 to 31.7 mV | 9.6 to 26.9 mV | schematic | D | open: as trip_rise, and at ss_cold the reset-hold trials read about 4 mV high |
-| trip_fall_hr | 14 to 26 mV | 11.3 to 27.3 mV | 12.4 to 33.6 mV | 10.3 to 30.0 mV | schematic | D | open: as trip_rise_hr |
-| trip_search | min 1, 30 samples | 29 of 30 | 30 of 30 | 28 of 30 | schematic | W | open: sample 12 at tt and samples 8 and 21 at ff_hot stop on a time step at node vcm |
+| trip_rise_hr | 14 to 26 mV | 13.6 to 25.1 mV | 14.3 to 34.4 mV | 9.1 to 26.7 mV | schematic | Z2 | open: as trip_rise, and at ss_cold the reset-hold trials read about 5 mV high |
+| trip_fall_hr | 14 to 26 mV | 10.0 to 23.4 mV | 9.4 to 30.0 mV | 13.1 to 26.1 mV | schematic | Z2 | open: as trip_rise_hr |
+| trip_search | min 1, 30 samples | 30 of 30 | 30 of 30 | 30 of 30 | schematic | Z2 | met |
 | settle (signoff/int1.toml) | max 45 ns | 12.1 ns | 18.6 ns | 11.2 ns | int1 extracted alone | W | met |
 
 detector_charge is the supply charge of one 120-cycle row, the larger of an event row and a repeat
@@ -141,8 +141,8 @@ first_row_cds compares the double sample held on the first row after power-up, a
 row from the same reset drain, with that of the same pixel on holds alone, and first_row_decision
 asks the second row to repeat after a 5 mV change and to convert after a 40 mV fall.
 
-Run W ran every row. Its report gives no statistic for a trip row while a sample stops short, so
-the trip rows keep run D's figures, where every sample of 30 ran on the schematic. The rows
+The trip rows give the mean plus and minus 3 sigma over 30 mismatch samples, each of which ran
+to its end in run Z2. The rows
 quantizer_decision, phases_idle, detector_event, detector_repeat and conversion_flags count passes.
 Run W ended in SIGNOFF OPEN for signoff/helder.toml and in SIGNOFF PASS for signoff/int1.toml,
 which also runs DRC, LVS and extraction of the drawn int1 and its planted contact fault. Earlier
@@ -181,6 +181,10 @@ sample time and the CPU budget (Budgets, below), the conversion over mismatch se
 | Q | the whole `.ci/run` on a clean clone with an empty HOME, with `make mismatch` beside it at the lowest priority | ec22c3b | 2026-12-23 | 6342 s on 8 cores |
 | W | the whole `.ci/run` on a clean clone with an empty HOME, the row history and dark pixel as benches of their own | 97f8d8b | 2026-12-24 | 7202 s on 8 cores, 806 minutes of CPU |
 | Y | `signoff sim signoff/helder.toml BENCH --corner C` at each corner, powerdown at f8171f3, det_charge and first_rows at fbc12b6 | f8171f3, fbc12b6 | 2026-12-24 | under a minute a run |
+| X | the whole `.ci/run` on a clean clone with an empty HOME | 390acbc | 2026-12-25 | 5000 s on 8 cores, 653 minutes of CPU |
+| Z | the project's CI | 48e1c36 | 2026-12-25 | 5015 s |
+| Z1 | the dark_pixel bench's two decks at tt on signoff's header and netlist, then again with int1's schematic in place of its extraction | 48e1c36 | 2026-12-25 | 1071 and 1698 s of CPU a deck |
+| Z2 | det_trip's 90 samples with the step capped at 5 ns, as the deck now has it: signoff's deck of tt sample 14 with each corner's models, supply, temperature and seed put in, each in its own folder under `ngspice -b` | 48e1c36 | 2026-12-25 | 163 to 202 s of CPU a sample, 261 minutes in all |
 
 ## Use
 
@@ -240,7 +244,7 @@ benches, and Design failures).
 | Quantity | Plan | Measured |
 |---|---|---|
 | one conversion run (one row, one input) | 10 minutes of one core | run W: 1013 to 1054 s of CPU for a full run that ran through, and 21660 s for the 15 conversions with their landing runs and seven retries, on a machine loaded to about 20 runs |
-| one det_trip sample | 60 s | 136 to 163 s of one core at tt (Design failures, Trip points follow the truncation setting) |
+| one det_trip sample | 60 s | run Z2: 163 to 202 s of one core with the step capped at 5 ns, on a machine loaded to seven to nine runs (Design failures, Trip points follow the truncation setting; Trip search stops at control edges) |
 | whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run W: 7202 s (120 minutes) for the whole `.ci/run` on 8 cores, with 806 minutes of CPU (48262 s user and 114 s system, as the shell's `times` and `/usr/bin/time` gave them) |
 
 Both the conversion and the whole run are over the plan's budgets, and far over what a machine
