@@ -825,22 +825,27 @@ Dark pixel shift on the drawn int1
 ----------------------------------
 
 Symptom
-  dark_shift read 3 codes against 2 at tt in run Z. The dark pixel, both holds near 0.854 V,
-  sampled -2.80 mV and read 490 against an ideal 510, and 0 V about 0.549 V sampled -2.26 mV
-  and read 488 against 511. The bench's two decks at tt on the same commit gave the same codes
-  (run Z1). In run O the row read 1 code, when the two rows sampled -32 and -19 mV; which part
-  of the change between the runs that accounts for was not traced.
+  dark_shift read 3 codes against 2 at tt in runs Z and Z3. The dark pixel, both holds near
+  0.854 V, sampled -2.80 mV and read 490 against an ideal 510, and 0 V about 0.549 V sampled
+  -2.26 mV and read 488 against 511. The bench's two decks at tt on the same commit gave the same
+  codes (run Z1). It read 1 code in runs O to W.
 
 Cause
-  The drawn int1. Run Z1 ran the same two decks again with int1's schematic in place of its
-  extraction, and both rows read their ideal codes (511 and 510), so the shift comes with the
-  offset of int1's layout. On the extracted int1 the holds' difference rose by 3.19 mV from the
-  first counted cycle to 35 cycles later on the dark row, against 1.31 mV on the zero row; the
-  holds and the bottom plates are balanced in the extraction (hr and hs 2.23 and 2.26 fF, bsp
-  and bsn 5.88 and 5.99 fF), while the top plates and summing nodes are not (tp and tn 25.0 and
-  21.9 fF, vgp and vgn 18.6 and 25.5 fF; Design review, E1 and E5). Which coupling carries the
-  common mode into the difference was not traced.
+  The drawn int1, uncovered by the first row's copy in cycle 2. Run Z1 ran the same two decks
+  again in two ways. With int1's schematic in place of its extraction both rows read their ideal
+  codes (511 and 510). With the extracted int1 and the sequencer built to copy hr in cycle 3 on
+  the first row as well, as before, the copy pulled both rows' reset levels, so they sampled
+  -20.0 and -32.5 mV and read 474 against 495 and 465 against 485, a shift of 1 code. Without
+  the pull both rows sample within 3 mV of 0 V, where the zero row reads 23 codes under its ideal
+  against 21 at -20 mV; the five bench inputs at tt read 20 to 24 codes under their ideals in run
+  Z3. So the earlier 1 code came with the pull, and the shift and the offset are the drawn int1's.
+  On the extracted int1 the holds' difference rose by 3.19 mV from the first counted cycle to 35
+  cycles later on the dark row, against 1.31 mV on the zero row. The holds and the bottom plates
+  are balanced in the extraction (hr and hs 2.23 and 2.26 fF, bsp and bsn 5.88 and 5.99 fF),
+  while the top plates and summing nodes are not (tp and tn 25.0 and 21.9 fF, vgp and vgn 18.6
+  and 25.5 fF; Design review, E1 and E5). Which coupling carries the common mode into the
+  difference was not traced.
 
 Fix
-  Not built yet. The row stays on the open list until int1 is redrawn in common centroid with
-  its halves mirrored.
+  Not built yet. The first row's copy stays in cycle 2, since first_row_cds needs it, and the row
+  stays on the open list until int1 is redrawn in common centroid with its halves mirrored.

@@ -71,65 +71,65 @@ its reason. Blank cells are corners at which the row does not apply.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run | State |
 |---|---|---|---|---|---|---|---|
-| conversion_typ | max 2 LSB | 0.998 LSB | | | int1 extracted | W | met |
-| conversion_corners | max 4 LSB | 0.998 LSB | 0.992 LSB | 1.004 LSB | int1 extracted | W | met |
-| wake | max 1000 ns | 900.3 ns | 901.4 ns | 899.7 ns | int1 extracted | W | met |
-| active_current | max 600 uA | 203.7 uA | | | int1 extracted | W | met |
+| conversion_typ | max 2 LSB | 0.997 LSB |  |  | int1 extracted | Z3 | met |
+| conversion_corners | max 4 LSB | 0.997 LSB | 0.992 LSB | 0.000 LSB | int1 extracted | Z3 | met |
+| wake | max 1000 ns | 900.1 ns | 901.1 ns | 899.4 ns | int1 extracted | Z3 | met |
+| active_current | max 600 uA | 203.5 uA |  |  | int1 extracted | Z3 | met |
 | model_match | max 2 LSB | not run | not run | not run | | | open: the real-number model is not built yet |
-| settle | max 45 ns | 12.0 ns | 18.6 ns | 11.3 ns | int1 extracted | W | met |
-| bias_start | min 1 uA | 10.06 uA | 6.04 uA | 16.50 uA | schematic | W | met |
-| trip_rise | 14 to 26 mV | 13.5 to 25.2 mV | 14.4 to 23.5 mV | 8.7 to 27.1 mV | schematic | Z2 | open: the spread needs offset storage or a preamplifier (Trip spread attempts) |
-| trip_fall | 14 to 26 mV | 9.9 to 22.5 mV | 6.3 to 24.9 mV | 13.1 to 25.2 mV | schematic | Z2 | open: as trip_rise |
-| detector_charge | max 2 pC | 1.20 pC | 0.88 pC | 1.94 pC | schematic | Y | met |
-| powerdown | max 200 nA | 7.34 nA | | | int1 extracted | Y | met |
-| powerdown_hot | reported | 164.6 nA at 105 C | | | int1 extracted | Y | stretch |
-| int1_pm | min 60 deg | 66.1 deg | 68.6 deg | 63.5 deg | int1 extracted | W | met |
-| int1_cm_pm | min 45 deg | 96.7 deg | 95.7 deg | 99.6 deg | int1 extracted | W | met |
-| int2_pm | min 60 deg | 74.0 deg | 78.8 deg | 72.5 deg | schematic | W | met |
-| int2_cm_pm | min 45 deg | 109.9 deg | 109.7 deg | 111.2 deg | schematic | W | met |
-| detector_pm | min 60 deg | 87.8 deg | 89.5 deg | 89.3 deg | schematic | W | met |
+| settle | max 45 ns | 12.0 ns | 18.6 ns | 11.3 ns | int1 extracted | Z3 | met |
+| bias_start | min 1 uA | 10.06 uA | 6.04 uA | 16.50 uA | schematic | Z3 | met |
+| trip_rise | 14 to 26 mV | 13.5 to 25.2 mV | 14.4 to 23.5 mV | 8.7 to 27.1 mV | schematic | Z2, Z3 | open: the spread needs offset storage or a preamplifier (Trip spread attempts) |
+| trip_fall | 14 to 26 mV | 9.9 to 22.5 mV | 6.3 to 24.9 mV | 13.1 to 25.2 mV | schematic | Z2, Z3 | open: as trip_rise |
+| detector_charge | max 2 pC | 1.20 pC | 0.88 pC | 1.94 pC | schematic | Z3 | met |
+| powerdown | max 200 nA | 7.34 nA |  |  | int1 extracted | Z3 | met |
+| powerdown_hot | reported | 164.6 nA at 105 C |  |  | int1 extracted | Z3 | stretch |
+| int1_pm | min 60 deg | 66.1 deg | 68.6 deg | 63.5 deg | int1 extracted | Z3 | met |
+| int1_cm_pm | min 45 deg | 96.7 deg | 95.7 deg | 99.6 deg | int1 extracted | Z3 | met |
+| int2_pm | min 60 deg | 74.0 deg | 78.8 deg | 72.5 deg | schematic | Z3 | met |
+| int2_cm_pm | min 45 deg | 109.9 deg | 109.7 deg | 111.2 deg | schematic | Z3 | met |
+| detector_pm | min 60 deg | 87.6 deg | 89.1 deg | 89.2 deg | schematic | Z3 | met |
 | logic_bench | max 0 | not run | | | | | open: the sequencer's self-checking bench is not built yet |
 | logic_reset | max 0 | not run | | | | | open: the sequencer's reset test is not built yet |
 | flow_violations | max 0 | not run | | | | | open: the sequencer's flow is not built yet |
 | flow_setup | min 0 ns | not run | | | | | open: the sequencer's flow is not built yet |
 | flow_hold | min 0 ns | not run | | | | | open: the sequencer's flow is not built yet |
 | resolution | min 10 bits | not run | not run | not run | | | stretch, open: needs the model |
-| noise | max 250 uV | 232.1 uV | 193.7 uV | 267.3 uV | int1 extracted | W | stretch, open at ff_hot: the estimate is over 250 uV |
-| int1_gain | min 60 dB | 62.1 dB | 64.7 dB | 56.4 dB | int1 extracted | W | open at ff_hot: the bias gives 1.7 times the current there and squeezes the cascode headroom |
-| int1_gbw_typ | min 100 MHz | 151.6 MHz | | | int1 extracted | W | met |
-| int1_gbw | min 80 MHz | 151.6 MHz | 111.9 MHz | 195.1 MHz | int1 extracted | W | met |
-| int1_supply_guard | 30 to 300 uA | 109.2 uA | 62.0 uA | 184.7 uA | int1 extracted | W | met |
-| int1_cm_guard | 0.45 to 0.65 V | 0.559 V | 0.555 V | 0.534 V | int1 extracted | W | met |
-| int2_gain | min 40 dB | 57.8 dB | 60.5 dB | 52.2 dB | schematic | W | met |
-| int2_gbw | min 50 MHz | 108.5 MHz | 79.4 MHz | 139.8 MHz | schematic | W | met |
-| int2_tail_guard | 3 to 50 uA | 10.9 uA | 6.0 uA | 18.5 uA | schematic | W | met |
-| int2_cm_guard | 0.45 to 0.65 V | 0.551 V | 0.544 V | 0.528 V | schematic | W | met |
-| settle_ff_cold | max 45 ns | | | 7.35 ns at -40 C | int1 extracted | W | met |
-| int1_step_size | 0.19 to 0.23 V | 0.205 V | 0.206 V | 0.205 V | int1 extracted | W | met |
-| int1_current | max 180 uA | 115.2 uA | | | int1 extracted | W | met |
-| conversion_flags | min 5 | 5 | 5 | 5 | int1 extracted | W | met |
-| conversion_gain | 0.95 to 1.05 | 1.002 | 1.008 | 0.996 | int1 extracted | W | met |
-| row_spread | max 1 code | 1 code | | | int1 extracted | W | met |
-| dark_shift | -2 to 2 codes | 3 codes | | | int1 extracted | Z | open: the drawn int1's unbalanced halves; the schematic int1 reads 0 codes (Design failures, Dark pixel shift on the drawn int1) |
-| first_row_cds | max 4.68 mV | 2.47 mV | 4.16 mV | 2.76 mV | schematic | Y | met |
-| first_row_decision | min 1 | 0 | 0 | 1 | schematic | Y | open at tt and ss_cold: the detector's copy of hr ends 15 and 67 mV under the hold after power-up (Design failures, Reset hold pulled by the detector's copy after power-up) |
-| hold_settle | max 0.12 mV | 0.0049 mV | 1.37 mV | 0.011 mV | schematic | W | open at ss_cold: the detector's copy of hr still draws on the hold when its window closes (Design failures, Reset hold short after the detector copy) |
-| hold_leak | max 2 mV | 0.018 mV | 0.0013 mV | 0.43 mV | schematic | W | met |
-| hold_droop_cm | max 10 mV | 0.59 mV | 0.64 mV | 0.98 mV | int1 extracted | W | met |
-| hold_droop_gain | 0.97 to 1.03 | 0.975 | 0.955 | 1.027 | int1 extracted | W | open at ss_cold: the decay follows the input and the capacitor corner by about 3 %, so no one figure of sharing fits them all (Design failures, Extracted bottom plates share with the holds) |
-| bias_wake | max 700 ns | 185.3 ns | 151.0 ns | 165.3 ns | schematic | W | met |
-| quantizer_decision | min 1 | 1 | 1 | 1 | schematic | W | met |
-| phases_nonoverlap | 1 to 2 ns | 1.15 ns | 1.63 ns | 0.92 ns | schematic | W | open at ff_hot: with the real gate loads the delay is short (Design failures, Phase timing with the real gate loads) |
-| phases_early | 1 to 2 ns | 1.12 ns | 1.54 ns | 0.93 ns | schematic | W | open at ff_hot: as phases_nonoverlap |
-| phases_strobe_lag | min 0.5 ns | 1.08 ns | 1.51 ns | 0.85 ns | schematic | W | met |
-| phases_idle | min 1 | 1 | 1 | 1 | schematic | W | met |
-| detector_event | min 1 | 1 | 1 | 1 | schematic | W | met |
-| detector_repeat | min 1 | 1 | 1 | 1 | schematic | W | met |
-| detector_kick | max 0.5 mV | 0.001 mV | 0.0001 mV | 0.065 mV | schematic | W | met |
-| trip_rise_hr | 14 to 26 mV | 13.6 to 25.1 mV | 14.3 to 34.4 mV | 9.1 to 26.7 mV | schematic | Z2 | open: as trip_rise, and at ss_cold the reset-hold trials read about 5 mV high |
-| trip_fall_hr | 14 to 26 mV | 10.0 to 23.4 mV | 9.4 to 30.0 mV | 13.1 to 26.1 mV | schematic | Z2 | open: as trip_rise_hr |
-| trip_search | min 1, 30 samples | 30 of 30 | 30 of 30 | 30 of 30 | schematic | Z2 | met |
-| settle (signoff/int1.toml) | max 45 ns | 12.1 ns | 18.6 ns | 11.2 ns | int1 extracted alone | W | met |
+| noise | max 250 uV | 232.1 uV | 193.7 uV | 267.3 uV | int1 extracted | Z3 | stretch, open at ff_hot: the estimate is over 250 uV |
+| int1_gain | min 60 dB | 62.1 dB | 64.7 dB | 56.4 dB | int1 extracted | Z3 | open at ff_hot: the bias gives 1.7 times the current there and squeezes the cascode headroom |
+| int1_gbw_typ | min 100 MHz | 151.6 MHz |  |  | int1 extracted | Z3 | met |
+| int1_gbw | min 80 MHz | 151.6 MHz | 111.9 MHz | 195.1 MHz | int1 extracted | Z3 | met |
+| int1_supply_guard | 30 to 300 uA | 109.2 uA | 62.0 uA | 184.7 uA | int1 extracted | Z3 | met |
+| int1_cm_guard | 0.45 to 0.65 V | 0.559 V | 0.555 V | 0.534 V | int1 extracted | Z3 | met |
+| int2_gain | min 40 dB | 57.8 dB | 60.5 dB | 52.2 dB | schematic | Z3 | met |
+| int2_gbw | min 50 MHz | 108.5 MHz | 79.4 MHz | 139.8 MHz | schematic | Z3 | met |
+| int2_tail_guard | 3 to 50 uA | 10.9 uA | 6.0 uA | 18.5 uA | schematic | Z3 | met |
+| int2_cm_guard | 0.45 to 0.65 V | 0.551 V | 0.544 V | 0.528 V | schematic | Z3 | met |
+| settle_ff_cold | max 45 ns |  |  | 7.35 ns at -40 C | int1 extracted | Z3 | met |
+| int1_step_size | 0.19 to 0.23 V | 0.205 V | 0.206 V | 0.205 V | int1 extracted | Z3 | met |
+| int1_current | max 180 uA | 115.2 uA |  |  | int1 extracted | Z3 | met |
+| conversion_flags | min 5 | 5 | 5 | 5 | int1 extracted | Z3 | met |
+| conversion_gain | 0.95 to 1.05 | 1.003 | 1.008 | 0.995 | int1 extracted | Z3 | met |
+| row_spread | max 1 code | 0 codes |  |  | int1 extracted | Z3 | met |
+| dark_shift | -2 to 2 codes | 3 codes |  |  | int1 extracted | Z3 | open: the drawn int1's unbalanced halves; the schematic int1 reads 0 codes (Design failures, Dark pixel shift on the drawn int1) |
+| first_row_cds | max 4.68 mV | 2.47 mV | 4.16 mV | 2.76 mV | schematic | Z3 | met |
+| first_row_decision | min 1 | 0 | 0 | 1 | schematic | Z3 | open at tt and ss_cold: the detector's copy of hr ends 15 and 67 mV under the hold after power-up (Design failures, Reset hold pulled by the detector's copy after power-up) |
+| hold_settle | max 0.12 mV | 0.0049 mV | 1.37 mV | 0.011 mV | schematic | Z3 | open at ss_cold: the detector's copy of hr still draws on the hold when its window closes (Design failures, Reset hold short after the detector copy) |
+| hold_leak | max 2 mV | 0.018 mV | 0.0013 mV | 0.43 mV | schematic | Z3 | met |
+| hold_droop_cm | max 10 mV | 0.59 mV | 0.64 mV | 0.98 mV | int1 extracted | Z3 | met |
+| hold_droop_gain | 0.97 to 1.03 | 0.975 | 0.955 | 1.027 | int1 extracted | Z3 | open at ss_cold: the decay follows the input and the capacitor corner by about 3 %, so no one figure of sharing fits them all (Design failures, Extracted bottom plates share with the holds) |
+| bias_wake | max 700 ns | 185.3 ns | 151.0 ns | 165.3 ns | schematic | Z3 | met |
+| quantizer_decision | min 1 | 1 | 1 | 1 | schematic | Z3 | met |
+| phases_nonoverlap | 1 to 2 ns | 1.15 ns | 1.63 ns | 0.92 ns | schematic | Z3 | open at ff_hot: with the real gate loads the delay is short (Design failures, Phase timing with the real gate loads) |
+| phases_early | 1 to 2 ns | 1.13 ns | 1.54 ns | 0.93 ns | schematic | Z3 | open at ff_hot: as phases_nonoverlap |
+| phases_strobe_lag | min 0.5 ns | 1.07 ns | 1.51 ns | 0.85 ns | schematic | Z3 | met |
+| phases_idle | min 1 | 1 | 1 | 1 | schematic | Z3 | met |
+| detector_event | min 1 | 1 | 1 | 1 | schematic | Z3 | met |
+| detector_repeat | min 1 | 1 | 1 | 1 | schematic | Z3 | met |
+| detector_kick | max 0.5 mV | 0.0009 mV | 0.0001 mV | 0.065 mV | schematic | Z3 | met |
+| trip_rise_hr | 14 to 26 mV | 13.6 to 25.1 mV | 14.3 to 34.4 mV | 9.1 to 26.7 mV | schematic | Z2, Z3 | open: as trip_rise, and at ss_cold the reset-hold trials read about 5 mV high |
+| trip_fall_hr | 14 to 26 mV | 10.0 to 23.4 mV | 9.4 to 30.0 mV | 13.1 to 26.1 mV | schematic | Z2, Z3 | open: as trip_rise_hr |
+| trip_search | min 1, 30 samples | 30 of 30 | 30 of 30 | 30 of 30 | schematic | Z2, Z3 | met |
+| settle (signoff/int1.toml) | max 45 ns | 12.1 ns | 18.6 ns | 11.2 ns | int1 extracted alone | Z3 | met |
 
 detector_charge is the supply charge of one 120-cycle row, the larger of an event row and a repeat
 row, neither of them the first after power-up, drawn by the detector and the seven drivers of its
@@ -142,25 +142,25 @@ row from the same reset drain, with that of the same pixel on holds alone, and f
 asks the second row to repeat after a 5 mV change and to convert after a 40 mV fall.
 
 The trip rows give the mean plus and minus 3 sigma over 30 mismatch samples, each of which ran
-to its end in run Z2. The rows
-quantizer_decision, phases_idle, detector_event, detector_repeat and conversion_flags count passes.
-Run W ended in SIGNOFF OPEN for signoff/helder.toml and in SIGNOFF PASS for signoff/int1.toml,
+to its end in runs Z2 and Z3, which gave the same figures. The rows quantizer_decision,
+phases_idle, detector_event, detector_repeat and conversion_flags count passes. Run Z3 ended in
+SIGNOFF OPEN for signoff/helder.toml and in SIGNOFF PASS for signoff/int1.toml,
 which also runs DRC, LVS and extraction of the drawn int1 and its planted contact fault. Earlier
 runs and their figures are in Run history, in doc/.
 
-The five inputs in run W, which gave the codes of runs O and Q, each converted as the first row
-after power-down release and sampled within 4.5 mV of its nominal value. Each code is given against
+The five inputs in run Z3 each converted as the first row after power-down release and sampled
+within 0.2 mV of its nominal value. Each code is given against
 the ideal code of the input that its own run sampled.
 
 | Nominal input | Code, tt | Ideal, tt | Code, ss_cold | Ideal, ss_cold | Code, ff_hot | Ideal, ff_hot |
 |---|---|---|---|---|---|---|
-| -0.54 V | 29 | 52 | 30 | 52 | 28 | 52 |
-| -0.27 V | 261 | 282 | 263 | 282 | 257 | 283 |
-| 0 V | 491 | 512 | 494 | 512 | 487 | 513 |
-| +0.27 V | 721 | 743 | 726 | 742 | 719 | 746 |
-| +0.54 V | 954 | 972 | 959 | 973 | 946 | 973 |
+| -0.54 V | 28 | 52 | 30 | 52 | 28 | 52 |
+| -0.27 V | 260 | 283 | 263 | 282 | 257 | 283 |
+| 0 V | 490 | 512 | 494 | 512 | 486 | 512 |
+| +0.27 V | 721 | 743 | 726 | 743 | 715 | 742 |
+| +0.54 V | 953 | 973 | 960 | 973 | 945 | 973 |
 
-Every code sits 14 to 27 codes under its ideal code, the offset that int1's drawn clock coupling
+Every code sits 13 to 28 codes under its ideal code, the offset that int1's drawn clock coupling
 puts on the input (Design review, E1). The ends of the range are lost to it. Measured at tt on
 commit 1b68700 in that review, inputs from -0.600 V to about -0.575 V all read code 0, and
 +0.600 V reads 1005, so codes above about 1005 are not reached. The range stays on the open list
@@ -183,8 +183,9 @@ sample time and the CPU budget (Budgets, below), the conversion over mismatch se
 | Y | `signoff sim signoff/helder.toml BENCH --corner C` at each corner, powerdown at f8171f3, det_charge and first_rows at fbc12b6 | f8171f3, fbc12b6 | 2026-12-24 | under a minute a run |
 | X | the whole `.ci/run` on a clean clone with an empty HOME | 390acbc | 2026-12-25 | 5000 s on 8 cores, 653 minutes of CPU |
 | Z | the project's CI | 48e1c36 | 2026-12-25 | 5015 s |
-| Z1 | the dark_pixel bench's two decks at tt on signoff's header and netlist, then again with int1's schematic in place of its extraction | 48e1c36 | 2026-12-25 | 1071 and 1698 s of CPU a deck |
+| Z1 | the dark_pixel bench's two decks at tt on signoff's header and netlist, again with int1's schematic in place of its extraction, and again with the sequencer built to copy hr in cycle 3 on the first row too | 48e1c36 | 2026-12-25 | about 1070, 1690 and 1960 s of CPU a deck, the last two on a loaded machine |
 | Z2 | det_trip's 90 samples with the step capped at 5 ns, as the deck now has it: signoff's deck of tt sample 14 with each corner's models, supply, temperature and seed put in, each in its own folder under `ngspice -b` | 48e1c36 | 2026-12-25 | 163 to 202 s of CPU a sample, 261 minutes in all |
+| Z3 | the whole `.ci/run` on a clean clone with an empty HOME | 4d7f43c | 2026-12-25 | 4960 s on 8 cores, 608 minutes of CPU |
 
 ## Use
 
@@ -243,19 +244,14 @@ benches, and Design failures).
 
 | Quantity | Plan | Measured |
 |---|---|---|
-| one conversion run (one row, one input) | 10 minutes of one core | run W: 1013 to 1054 s of CPU for a full run that ran through, and 21660 s for the 15 conversions with their landing runs and seven retries, on a machine loaded to about 20 runs |
+| one conversion run (one row, one input) | 10 minutes of one core | run Z3: 756 to 824 s of CPU for a full one-row run that ran through, 1511 to 1521 s for a two-row deck of the row history, and 19585 s for the bench at the three corners with its landing runs, row history, dark pixel and four retries, on a machine loaded to about 25 runs |
 | one det_trip sample | 60 s | run Z2: 163 to 202 s of one core with the step capped at 5 ns, on a machine loaded to seven to nine runs (Design failures, Trip points follow the truncation setting; Trip search stops at control edges) |
-| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run W: 7202 s (120 minutes) for the whole `.ci/run` on 8 cores, with 806 minutes of CPU (48262 s user and 114 s system, as the shell's `times` and `/usr/bin/time` gave them) |
+| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run Z3: 4960 s (83 minutes) for the whole `.ci/run` on 8 cores, with 608 minutes of CPU (36384 s user and 80 s system, as `/usr/bin/time` gave them) |
 
 Both the conversion and the whole run are over the plan's budgets, and far over what a machine
-with two cores could finish within CI's 120 minutes. In run W the conversions, det_trip's 90
-samples and the short benches kept the 8 cores busy for the first 80 minutes, and the row
-history and the dark pixel, as benches of their own, started only once the last det_trip sample
-had, so they ran alone for the last 35 minutes. Since commit fbcbcb1 the conversion bench runs
-their decks beside its own at tt. Run on that commit alone at tt (`signoff sim
-signoff/helder.toml conversion --corner tt`, 2026-12-24), the bench took 43 minutes on 8 cores
-and 260 minutes of CPU, and gave run W's figures: 0.998 LSB, a row spread of 1 code and a dark
-shift of 1 code. A whole CI run on it has not been made yet. No looser truncation setting keeps every corner's conversion
+with two cores could finish within CI's 120 minutes. The conversion bench runs the row history
+and dark pixel decks beside its own at tt, so in run Z3 the conversions and det_trip's 90
+samples shared the 8 cores to the end. No looser truncation setting keeps every corner's conversion
 (Simulator setting of the column benches), and det_trip's strobes sample a stage that is still
 settling, so its setting stays too. Both misses are on signoff/pending. Earlier runs' times are
 under Budgets in Run history.
