@@ -839,9 +839,10 @@ Cause
   the pull both rows sample within 3 mV of 0 V, where the zero row reads 23 codes under its ideal
   against 21 at -20 mV; the five bench inputs at tt read 20 to 24 codes under their ideals in run
   Z3. So the earlier 1 code came with the pull, and the shift and the offset are the drawn int1's.
-  On the extracted int1 the holds' difference rose by 3.19 mV from the first counted cycle to 35
-  cycles later on the dark row, against 1.31 mV on the zero row. The holds and the bottom plates
-  are balanced in the extraction (hr and hs 2.23 and 2.26 fF, bsp and bsn 5.88 and 5.99 fF),
+  On the extracted int1, in run Z1's first two decks ended at 8 us with the holds saved, the
+  holds' difference rose by 3.19 mV from the first counted cycle to 35 cycles later on the dark
+  row, against 1.31 mV on the zero row. The holds and the bottom plates are balanced in the
+  extraction that signoff writes for them (hr and hs 2.23 and 2.26 fF, bsp and bsn 5.88 and 5.99 fF),
   while the top plates and summing nodes are not (tp and tn 25.0 and 21.9 fF, vgp and vgn 18.6
   and 25.5 fF; Design review, E1 and E5). Which coupling carries the common mode into the
   difference was not traced.

@@ -183,7 +183,7 @@ sample time and the CPU budget (Budgets, below), the conversion over mismatch se
 | Y | `signoff sim signoff/helder.toml BENCH --corner C` at each corner, powerdown at f8171f3, det_charge and first_rows at fbc12b6 | f8171f3, fbc12b6 | 2026-12-24 | under a minute a run |
 | X | the whole `.ci/run` on a clean clone with an empty HOME | 390acbc | 2026-12-25 | 5000 s on 8 cores, 653 minutes of CPU |
 | Z | the project's CI | 48e1c36 | 2026-12-25 | 5015 s |
-| Z1 | the dark_pixel bench's two decks at tt on signoff's header and netlist, again with int1's schematic in place of its extraction, and again with the sequencer built to copy hr in cycle 3 on the first row too | 48e1c36 | 2026-12-25 | about 1070, 1690 and 1960 s of CPU a deck, the last two on a loaded machine |
+| Z1 | the dark_pixel bench's two decks at tt on signoff's header and netlist (and once more ended at 8 us with the holds saved), again with int1's schematic in place of its extraction, and again with the sequencer built to copy hr in cycle 3 on the first row too | 48e1c36 | 2026-12-25 | about 1070, 1690 and 1960 s of CPU a deck, the last two on a loaded machine |
 | Z2 | det_trip's 90 samples with the step capped at 5 ns, as the deck now has it: signoff's deck of tt sample 14 with each corner's models, supply, temperature and seed put in, each in its own folder under `ngspice -b` | 48e1c36 | 2026-12-25 | 163 to 202 s of CPU a sample, 261 minutes in all |
 | Z3 | the whole `.ci/run` on a clean clone with an empty HOME | 4d7f43c | 2026-12-25 | 4960 s on 8 cores, 608 minutes of CPU |
 
