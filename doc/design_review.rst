@@ -312,3 +312,9 @@ simulator settings, which gave the cases E1 to E9.
      - low
      - Ports, row timing and the lost range ends in the overview.
      - the overview
+   * - F4
+     - The documents gave no column current, while the first rows after power-up hold their
+       reset level only as far as the column current brings the line back.
+     - low
+     - The benches' column load in Simulation settings and its bearing on the first rows' figures.
+     - the overview

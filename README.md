@@ -33,7 +33,7 @@ the levels below, each from a source through 100 Ohm with 100 pF, as a bank of c
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for every block and driver |
-| col | input | 0.25 to 0.85 V | column line from the pixel's source follower, through 1 kOhm in the benches |
+| col | input | 0.25 to 0.85 V | column line from the pixel's source follower, through 1 kOhm in the benches, with the column load of Simulation settings |
 | clk | input | 10 MHz, 0 to vdd | conversion and row clock |
 | rst_n | input | logic | reset, low active, after which the first row converts |
 | row | input | logic pulse | starts a row; rows at least 120 cycles apart |
@@ -140,6 +140,11 @@ column clock running at 10 MHz through 200 Ohm with 1 ns edges.
 first_row_cds compares the double sample held on the first row after power-up, and on a second
 row from the same reset drain, with that of the same pixel on holds alone, and first_row_decision
 asks the second row to repeat after a 5 mV change and to convert after a 40 mV fall.
+Their figures hold for the column current of the benches' column load (Simulation settings).
+With a weaker column current, the load fed from a diode of the same device at the bias block's
+reference current (10.06 uA at tt and 16.50 uA at ff_hot, bias_start in run Z3), decks outside
+the project's benches, not kept, held the first row's reset level low after power-up, and the
+second row decided wrong at ff_hot as well: it repeated after a 40 mV fall.
 
 The trip rows give the mean plus and minus 3 sigma over 30 mismatch samples, each of which ran
 to its end in runs Z2 and Z3, which gave the same figures. The rows quantizer_decision,
@@ -223,6 +228,13 @@ Every run uses gear integration with reltol = 1e-4 and the kit's models at the c
 signoff sets. Benches whose circuits hold charge on nodes with no DC path by design (the
 powered-down detector and modulator, the open holds, the switched-capacitor nodes) add `.option rshunt`, 1 TOhm
 or 10 TOhm to ground on every node, which leaks about 1 pA a node or less.
+
+The bench pixel (benches/pixel.spice) has 2 pF on its column line and drives col through 1 kOhm.
+Its column load is one thick-oxide nmos of 8/2 um in two fingers, whose gate sits at 1.1 V in
+every bench that carries the pixel: the conversion bench with its row history and dark pixel
+decks, and first_rows. No run of the project records the column current that this load draws,
+so none shows whether it gives the column current source of at least 20 uA that the plan asks
+of the bench pixel (helder-column architecture, References and levels).
 
 The conversion bench starts from a discharged circuit on a 1 us supply ramp (`uic`), with the
 clock starting once the supply has settled, and each input is the first row after power-down
