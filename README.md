@@ -258,9 +258,9 @@ benches, and Design failures).
 
 | Quantity | Plan | Measured |
 |---|---|---|
-| one conversion run (one row, one input) | 10 minutes of one core | run Z3: 756 to 824 s of CPU for a full one-row run that ran through, 1511 to 1521 s for a two-row deck of the row history, and 19585 s for the bench at the three corners with its landing runs, row history, dark pixel and four retries, on a machine loaded to about 25 runs |
+| one conversion run (one row, one input) | 10 minutes of one core | run Z3: 756 to 824 s of CPU for a full one-row run that ran through, 1511 to 1521 s for a two-row deck of the row history, and 19585 s for the bench at the three corners with its landing runs, row history, dark pixel and four retries, on a machine loaded to about 25 runs; run Z5: 1160 to 1443 s of CPU for the same one-row runs, with the same figures |
 | one det_trip sample | 60 s | run Z2: 163 to 202 s of one core with the step capped at 5 ns, on a machine loaded to seven to nine runs (Design failures, Trip points follow the truncation setting; Trip search stops at control edges) |
-| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run Z5: 7340 s (122 minutes, over CI's 120) for the whole `.ci/run` on 8 cores, with 959 minutes of CPU (57381 s user and 148 s system, as `/usr/bin/time` gave them), its one-row conversion decks taking 1160 to 1443 s of CPU each for run Z3's 756 to 824 s and the same figures; runs Z4 and Z3 on the same benches took 5866 s with 768 minutes of CPU and 4960 s with 608 |
+| whole signoff run | 40 minutes on 8 cores, 200 minutes of CPU | run Z5: 7340 s (122 minutes, over CI's 120) for the whole `.ci/run` on 8 cores, with 959 minutes of CPU (57381 s user and 148 s system, as `/usr/bin/time` gave them); runs Z4 and Z3 on the same benches took 5866 s with 768 minutes of CPU and 4960 s with 608 |
 
 Both the conversion and the whole run are over the plan's budgets, and far over what a machine
 with two cores could finish within CI's 120 minutes. The conversion bench runs the row history
